@@ -1,0 +1,52 @@
+* gyrail settled VCORE at zero and full load in both ranges
+.include benches/harness.inc
+.include cells/gyrail.spice
+
+.param hr=0 iload=0
+xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF gyrail
+ven EN 0 {vdd}
+
+* range inputs from the core's 1.2 V logic
+vbhi bhis 0 {1.2*hr}
+rbhi bhis BIAS_HI 1k
+vseg segs 0 {1.2*hr}
+rseg segs SEGL_EN 1k
+vsof sofs 0 {1.2*hr}
+rsof sofs SEGS_OFF 1k
+
+iload VCORE 0 {iload}
+xcl VCORE 0 cap_cmim w=816.5u l=816.5u
+
+.option reltol=1e-4
+.control
+set num_threads=1
+echo "# case vcore vamp i_small i_large" > dc.txt
+foreach case l0 l50u h0 h50u hfull
+  if $case eq l0
+    alterparam hr=0
+    alterparam iload=0
+  end
+  if $case eq l50u
+    alterparam hr=0
+    alterparam iload=50u
+  end
+  if $case eq h0
+    alterparam hr=1
+    alterparam iload=0
+  end
+  if $case eq h50u
+    alterparam hr=1
+    alterparam iload=50u
+  end
+  if $case eq hfull
+    alterparam hr=1
+    alterparam iload=3m
+  end
+  reset
+  op
+  let is = @n.xdut.xpass.xmps.nsg13_hv_pmos[ids]
+  let il = @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
+  echo "$case $&v(VCORE) $&v(xdut.vamp) $&is $&il" >> dc.txt
+end
+.endc
+.end

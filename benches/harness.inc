@@ -1,0 +1,17 @@
+* bench supplies and references for gyrail
+
+* battery, 0.5 ohm of source and wiring
+vsup vbat 0 {vdd}
+rsup vbat VIN 0.5
+
+* 0.6 V reference, buffered on chip elsewhere: 10 kohm out
+vrefs vrefs 0 {vref}
+rref vrefs VREF 10k
+cref VREF 0 1p
+
+* 100 nA bench current, drawn from VIN so that quiescent current counts it
+iref VIN IBIAS {ibias}
+rref_out VIN IBIAS 1g
+
+* sense line to the load
+rsns VCORE VSNS 1

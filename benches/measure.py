@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+"""Figures from the waveforms and loop gains that the benches write with wrdata.
+
+Run after a deck as `python3 benches/measure.py BENCH`, in the bench's run folder
+($SIGNOFF_DIR, or the current folder). Prints `name = number` lines and exits
+non-zero when a file is missing, garbled or gives no answer.
+"""
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading wrdata files
+
+def read_columns(path, count):
+    """Rows of `count` numbers from a wrdata file (scale and value pairs kept as written)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != count:
+                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {count}")
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+            if any(math.isnan(value) or math.isinf(value) for value in values):
+                raise MeasureError(f"{path}:{number}: nan or inf")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return rows
+
+
+def read_wave(path):
+    """Time and one voltage from `wrdata path v(x)`."""
+    rows = read_columns(path, 2)
+    times = [row[0] for row in rows]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return times, [row[1] for row in rows]
+
+
+def read_loop(path):
+    """Frequency, Tv and Ti from `wrdata path re(tv) im(tv) re(ti) im(ti)`."""
+    rows = read_columns(path, 8)
+    freq = [row[0] for row in rows]
+    tv = [complex(row[1], row[3]) for row in rows]
+    ti = [complex(row[5], row[7]) for row in rows]
+    return freq, tv, ti
+
+
+# waveform figures
+
+def window(times, values, start, stop):
+    picked = [v for t, v in zip(times, values) if start <= t <= stop]
+    if not picked:
+        raise MeasureError(f"no samples between {start} and {stop} s")
+    return picked
+
+
+def settled_level(times, values, start, stop):
+    """Time-weighted mean over [start, stop]."""
+    if stop <= start:
+        raise MeasureError("empty settling window")
+    area = 0.0
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        lo, hi = max(t0, start), min(t1, stop)
+        if hi <= lo:
+            continue
+        slope = (v1 - v0) / (t1 - t0)
+        area += (hi - lo) * (v0 + slope * ((lo + hi) / 2 - t0))
+    if times[0] > start or times[-1] < stop:
+        raise MeasureError(f"waveform does not cover {start} to {stop} s")
+    return area / (stop - start)
+
+
+def undershoot(times, values, step, settle=2e-6, after=20e-6):
+    """Settled level before `step` less the lowest value in the `after` seconds from it, in V."""
+    level = settled_level(times, values, step - settle, step)
+    return level - min(window(times, values, step, step + after))
+
+
+def overshoot(times, values, step, settle=2e-6, after=20e-6):
+    level = settled_level(times, values, step - settle, step)
+    return max(window(times, values, step, step + after)) - level
+
+
+def settle_time(times, values, start, low, high):
+    """Seconds from `start` until the waveform enters [low, high] for the last time."""
+    inside = [low <= v <= high for v in values]
+    if not inside[-1]:
+        raise MeasureError(f"not settled inside {low} to {high} V at the end ({values[-1]:.4g} V)")
+    entry = None
+    for t, now, before in zip(times[1:], inside[1:], inside[:-1]):
+        if now and not before:
+            entry = t
+    if entry is None:
+        entry = times[0] if inside[0] else None
+    if entry is None:
+        raise MeasureError("no entry found")
+    return max(entry - start, 0.0)
+
+
+def worst_error(times, values, windows, target):
+    """Largest |v - target| over the listed (start, stop) windows."""
+    worst = None
+    for start, stop in windows:
+        for value in window(times, values, start, stop):
+            error = abs(value - target)
+            worst = error if worst is None else max(worst, error)
+    return worst
+
+
+def deviation(times, values, start, stop, reference):
+    """Largest |v - reference| over one window."""
+    return max(abs(value - reference) for value in window(times, values, start, stop))
+
+
+# loop gain
+
+def loop_gain(tv, ti):
+    """Middlebrook's double injection: T from the voltage and current return ratios."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(freq, gain):
+    """Lowest phase margin, in degrees, over the falling unity crossings of |T|.
+
+    T is the return ratio with the loop's own inversion taken out, so a loop with
+    negative feedback has a phase near 0 where its gain is high. The fast loop,
+    broken with the slow loop closed, has little gain at DC because the slow loop
+    holds VCORE there, so only falling crossings count.
+    """
+    peak = max(abs(value) for value in gain)
+    if peak <= 1:
+        raise MeasureError(f"loop gain peaks at {peak:.3g}, never above 1")
+    margins = []
+    for index in range(1, len(gain)):
+        before, after = abs(gain[index - 1]), abs(gain[index])
+        if before > 1 >= after:
+            # interpolate the phase on log magnitude
+            share = math.log(before) / (math.log(before) - math.log(after)) if before != after else 0.0
+            phase0 = cmath.phase(gain[index - 1])
+            phase1 = cmath.phase(gain[index])
+            turn = phase1 - phase0
+            turn -= 2 * math.pi * round(turn / (2 * math.pi))
+            phase = phase0 + share * turn
+            margins.append(180.0 - abs(math.degrees(phase)))
+    if not margins:
+        raise MeasureError("no unity crossing in the swept band")
+    return min(margins)
+
+
+# benches
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def bench_stability(folder):
+    for loop in ("fast", "slow"):
+        freq, tv, ti = read_loop(os.path.join(folder, f"loop_{loop}.dat"))
+        gain = [loop_gain(v, i) for v, i in zip(tv, ti)]
+        figure(f"pm_{loop}_deg", phase_margin(freq, gain))
+        figure(f"peak_gain_{loop}_db", 20 * math.log10(max(abs(value) for value in gain)))
+
+
+def bench_startup(folder, params):
+    times, vcore = read_wave(os.path.join(folder, "vcore.dat"))
+    enable = params["t_enable"]
+    figure("vcore_settled_v", settled_level(times, vcore, times[-1] - 20e-6, times[-1]))
+    figure("wake_us", 1e6 * settle_time(times, vcore, enable, 1.14, 1.26))
+
+
+def bench_step(folder, params):
+    times, vcore = read_wave(os.path.join(folder, "vcore.dat"))
+    step = params["t_step"]
+    figure("undershoot_mv", 1e3 * undershoot(times, vcore, step, after=params.get("t_after", 20e-6)))
+    figure("settled_v", settled_level(times, vcore, step - 2e-6, step))
+
+
+BENCHES = {"stability": bench_stability, "startup": bench_startup, "undershoot": bench_step}
+
+
+def read_params(folder):
+    """`name value` pairs the deck wrote to params.txt."""
+    path = os.path.join(folder, "params.txt")
+    params = {}
+    if os.path.isfile(path):
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if len(words) == 2:
+                    params[words[0]] = float(words[1])
+                elif words:
+                    raise MeasureError(f"{path}: garbled line {line.strip()!r}")
+    return params
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if argv[1] == "stability":
+            bench_stability(folder)
+        else:
+            BENCHES[argv[1]](folder, read_params(folder))
+    except (MeasureError, KeyError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,80 @@
+* gyrail loop gains, fast loop broken at VSNS and slow loop at VFB (Middlebrook double injection)
+.param cload=1n hirange=0 loadfrac=0
+
+* the top's wiring, with the two loop breaks added
+xbias VIN 0 IBIAS VIN HI_H VBN VBNC VBP VBPC VBNA VBC gyrail_bias
+xea VIN 0 VREF FBE VAMP VBNA VBNC VBP VBPC VIN gyrail_ea
+xfvf VSNS VCORE VAMP F D VBC HI_H 0 gyrail_fvf
+xsink F 0 VBN VBNC HI_H gyrail_sink
+xgdrv VIN 0 D PG_S PG_L SEGL_H SOFF_H gyrail_gdrv
+xpass VIN VCORE PG_S PG_L gyrail_pass
+xdiv VCORE FBX 0 gyrail_div
+xls VIN 0 VCORE BIAS_HI SEGL_EN SEGS_OFF HI_H SEGL_H SOFF_H VBP gyrail_lshift
+xwamp VAMP 0 cparasitic c=40f
+xwf F 0 cparasitic c=20f
+xwd D 0 cparasitic c=20f
+xwpgl PG_L 0 cparasitic c=40f
+xwpgs PG_S 0 cparasitic c=20f
+xwfb FBE 0 cparasitic c=30f
+xwhi HI_H 0 cparasitic c=30f
+
+* supplies and references
+vsup vbat 0 {vdd}
+rsup vbat VIN 0.5
+vrefs vrefs 0 {vref}
+rref vrefs VREF 10k
+cref VREF 0 1p
+iref VIN IBIAS {ibias}
+rref_out VIN IBIAS 1g
+
+* fast-loop break: VCORE side SX, sense side VSNS
+rsns VCORE SX 1
+vinjf VSNS SX dc 0 ac 0
+iinjf 0 SX dc 0 ac 0
+
+* slow-loop break: divider side FBX, amplifier side FBE
+vinjs FBE FBX dc 0 ac 0
+iinjs 0 FBX dc 0 ac 0
+
+* range inputs from the core's 1.2 V logic
+vbhi bhis 0 {1.2*hirange}
+rbhi bhis BIAS_HI 1k
+vseg segs 0 {1.2*hirange}
+rseg segs SEGL_EN 1k
+vsof sofs 0 {1.2*hirange}
+rsof sofs SEGS_OFF 1k
+
+* load: loadfrac of 50 uA or 3 mA, and cload of MIM
+iload VCORE 0 {loadfrac*(hirange > 0.5 ? 3m : 50u)}
+xcl VCORE 0 cap_cmim w={sqrt(cload/1.5e-15)*1u} l={sqrt(cload/1.5e-15)*1u}
+
+.option reltol=1e-4
+.control
+set num_threads=1
+
+* fast loop
+alter @vinjf[acmag] = 1
+ac dec 20 1 10g
+let tv = -v(sx)/v(vsns)
+alter @vinjf[acmag] = 0
+alter @iinjf[acmag] = 1
+ac dec 20 1 10g
+let iy = -i(vinjf)
+let ti = -(iy - 1)/iy
+let tv = ac1.tv
+wrdata loop_fast.dat real(tv) imag(tv) real(ti) imag(ti)
+alter @iinjf[acmag] = 0
+
+* slow loop
+alter @vinjs[acmag] = 1
+ac dec 20 0.01 10g
+let tv = -v(fbx)/v(fbe)
+alter @vinjs[acmag] = 0
+alter @iinjs[acmag] = 1
+ac dec 20 0.01 10g
+let iy = -i(vinjs)
+let ti = -(iy - 1)/iy
+let tv = ac3.tv
+wrdata loop_slow.dat real(tv) imag(tv) real(ti) imag(ti)
+.endc
+.end

@@ -1,0 +1,26 @@
+* gyrail load step 0.1 to 3 mA in 100 ns, high range, 1 nF
+.include benches/harness.inc
+.include cells/gyrail.spice
+
+xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF gyrail
+ven EN 0 {vdd}
+
+* settled high range from the operating point
+vbhi BIAS_HI 0 1.2
+vseg SEGL_EN 0 1.2
+vsof SEGS_OFF 0 1.2
+
+* active core
+iload VCORE 0 pwl(0 0.1m 20u 0.1m 20.1u 3m)
+xcl VCORE 0 cap_cmim w=816.5u l=816.5u
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(VCORE)
+tran 5n 60u 0 10n
+wrdata vcore.dat v(VCORE)
+echo t_step 20e-6 > params.txt
+echo t_after 40e-6 >> params.txt
+.endc
+.end

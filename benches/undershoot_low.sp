@@ -1,0 +1,26 @@
+* gyrail load step 1 to 50 uA in 1 us, low range, 1 nF
+.include benches/harness.inc
+.include cells/gyrail.spice
+
+xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF gyrail
+ven EN 0 {vdd}
+
+* low range
+rbhi BIAS_HI 0 1k
+rseg SEGL_EN 0 1k
+rsof SEGS_OFF 0 1k
+
+* sleeping core wakes
+iload VCORE 0 pwl(0 1u 20u 1u 21u 50u)
+xcl VCORE 0 cap_cmim w=816.5u l=816.5u
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(VCORE)
+tran 20n 200u 0 50n
+wrdata vcore.dat v(VCORE)
+echo t_step 20e-6 > params.txt
+echo t_after 180e-6 >> params.txt
+.endc
+.end

@@ -1,0 +1,20 @@
+* gyrail_fvf: the cascoded flipped voltage follower's sense and fold devices
+.subckt gyrail_fvf VSNS VCORE VAMP F D VBC HI_H VSS
+
+* MCG1 unit, own well at VSNS; 0.45 to 0.9 uA in moderate inversion
+xmcg1 F VAMP VSNS VSNS sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MCG1 bank, 7 units, joins F only in the high range
+xmcg1b B1 VAMP VSNS VSNS sg13_hv_pmos w=14u l=1u ng=7 as=4.76p ad=4.76p ps=32.8u pd=32.8u
+xswb F HI_H B1 VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* MSINK unit and bank: a quarter of MCG1's density, keeps the pass conducting at no load
+xmsk VSS VAMP VCORE VCORE sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmskb B2 VAMP VCORE VCORE sg13_hv_pmos w=3.5u l=1u ng=7 as=1.19p ad=1.19p ps=11.8u pd=11.8u
+xswk B2 HI_H VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* MCG2 fold cascode: F sits one VGS below VBC
+xmcg2 D VBC F VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+xwa VAMP VSS cparasitic c=20f
+xwd D VSS cparasitic c=10f
+.ends gyrail_fvf
