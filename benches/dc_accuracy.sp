@@ -21,32 +21,23 @@ xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 .control
 set num_threads=1
 echo "# case vcore vamp i_small i_large" > dc.txt
-foreach case l0 l50u h0 h50u hfull
-  if $case eq l0
-    alterparam hr=0
-    alterparam iload=0
-  end
-  if $case eq l50u
-    alterparam hr=0
-    alterparam iload=50u
-  end
-  if $case eq h0
-    alterparam hr=1
-    alterparam iload=0
-  end
-  if $case eq h50u
-    alterparam hr=1
-    alterparam iload=50u
-  end
-  if $case eq hfull
-    alterparam hr=1
-    alterparam iload=3m
-  end
+alterparam hr=0
+foreach il 0 50u
+  alterparam iload=$il
   reset
   op
   let is = @n.xdut.xpass.xmps.nsg13_hv_pmos[ids]
   let il = @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
-  echo "$case $&v(VCORE) $&v(xdut.vamp) $&is $&il" >> dc.txt
+  echo "l$il $&v(VCORE) $&v(xdut.vamp) $&is $&il" >> dc.txt
+end
+alterparam hr=1
+foreach il 0 50u 3m
+  alterparam iload=$il
+  reset
+  op
+  let is = @n.xdut.xpass.xmps.nsg13_hv_pmos[ids]
+  let il = @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
+  echo "h$il $&v(VCORE) $&v(xdut.vamp) $&is $&il" >> dc.txt
 end
 .endc
 .end

@@ -1,7 +1,8 @@
 * bench supplies and references for gyrail
 
-* battery, 0.5 ohm of source and wiring
-vsup vbat 0 {vdd}
+* battery, 0.5 ohm of source and wiring; a deck sets vac for rejection
+.param vac=0
+vsup vbat 0 dc {vdd} ac {vac}
 rsup vbat VIN 0.5
 
 * 0.6 V reference, buffered on chip elsewhere: 10 kohm out

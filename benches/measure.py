@@ -167,7 +167,7 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def bench_stability(folder):
+def bench_stability(folder, params):
     for loop in ("fast", "slow"):
         freq, tv, ti = read_loop(os.path.join(folder, f"loop_{loop}.dat"))
         gain = [loop_gain(v, i) for v, i in zip(tv, ti)]
@@ -189,7 +189,80 @@ def bench_step(folder, params):
     figure("settled_v", settled_level(times, vcore, step - 2e-6, step))
 
 
-BENCHES = {"stability": bench_stability, "startup": bench_startup, "undershoot": bench_step}
+def bench_iq(folder, params):
+    times, current = read_wave(os.path.join(folder, "iin.dat"))
+    for name in ("low", "high"):
+        start, stop = params[f"{name}_start"], params[f"{name}_stop"]
+        figure(f"iq_{name}_ua", 1e6 * settled_level(times, current, start, stop))
+
+
+def read_cases(path):
+    """Rows of `case value value ...` that a deck echoed, keyed by case."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    cases = {}
+    width = None
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            try:
+                values = [float(word) for word in words[1:]]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+            if width is None:
+                width = len(values)
+            if not values or len(values) != width or any(math.isnan(v) for v in values):
+                raise MeasureError(f"{path}:{number}: garbled row")
+            cases[words[0]] = values
+    if not cases:
+        raise MeasureError(f"{path}: no cases")
+    return cases
+
+
+def bench_dc(folder, params):
+    """Lowest and highest VCORE over the cases, and the range step of VCORE - VAMP at 50 uA."""
+    cases = read_cases(os.path.join(folder, "dc.txt"))
+    vcore = [row[0] for row in cases.values()]
+    figure("vcore_min_v", min(vcore))
+    figure("vcore_max_v", max(vcore))
+    if "l50u" in cases and "h50u" in cases:
+        low, high = cases["l50u"], cases["h50u"]
+        figure("vsg_step_mv", 1e3 * abs((high[0] - high[1]) - (low[0] - low[1])))
+        figure("small_seg_low_ua", 1e6 * abs(low[2]))
+        figure("large_seg_high_ua", 1e6 * abs(high[3]))
+        figure("small_seg_high_ua", 1e6 * abs(high[2]))
+
+
+def interpolate_log(freq, values, at):
+    for index in range(1, len(freq)):
+        if freq[index - 1] <= at <= freq[index]:
+            share = math.log(at / freq[index - 1]) / math.log(freq[index] / freq[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise MeasureError(f"{at} Hz is outside the sweep")
+
+
+def bench_psrr(folder, params):
+    rows = read_columns(os.path.join(folder, "psrr.dat"), 4)
+    freq = [row[0] for row in rows]
+    gain_db = [20 * math.log10(abs(complex(row[1], row[3]))) for row in rows]
+    figure("psrr_10k_db", -interpolate_log(freq, gain_db, 1e4))
+
+
+def bench_range_change(folder, params):
+    """Largest VCORE excursion from its settled level, from the request up to the end."""
+    times, vcore = read_wave(os.path.join(folder, "vcore.dat"))
+    up = params["t_up"]
+    level = settled_level(times, vcore, up - 5e-6, up)
+    figure("vcore_dev_mv", 1e3 * deviation(times, vcore, up, params["t_end"], level))
+    down = params["t_down"]
+    figure("vcore_dev_up_mv", 1e3 * deviation(times, vcore, up, down, level))
+    figure("vcore_dev_down_mv", 1e3 * deviation(times, vcore, down, params["t_end"], level))
+
+
+BENCHES = {"range_change": bench_range_change, "stability": bench_stability, "startup": bench_startup, "undershoot": bench_step,
+           "iq": bench_iq, "dc": bench_dc, "psrr": bench_psrr}
 
 
 def read_params(folder):
@@ -213,10 +286,7 @@ def main(argv):
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        if argv[1] == "stability":
-            bench_stability(folder)
-        else:
-            BENCHES[argv[1]](folder, read_params(folder))
+        BENCHES[argv[1]](folder, read_params(folder))
     except (MeasureError, KeyError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

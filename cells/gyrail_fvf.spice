@@ -3,9 +3,14 @@
 
 * MCG1 unit, own well at VSNS; 0.45 to 0.9 uA in moderate inversion
 xmcg1 F VAMP VSNS VSNS sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* MCG1 bank, 7 units, joins F only in the high range
-xmcg1b B1 VAMP VSNS VSNS sg13_hv_pmos w=14u l=1u ng=7 as=4.76p ad=4.76p ps=32.8u pd=32.8u
-xswb F HI_H B1 VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MCG1 bank, 7 units, joins only in the high range. It is switched at its sources
+* so that its drains stay on F: a drain node dumped onto F when the bank joins
+* kicks I2 and the small segment's drive.
+xmcg1b F VAMP B1 VSNS sg13_hv_pmos w=14u l=1u ng=7 as=4.76p ad=4.76p ps=32.8u pd=32.8u
+xswb B1 HIB VSNS VSNS sg13_hv_pmos w=8u l=0.4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* HI_H inverted on VCORE, so the switch sees 0 or VSNS on its gate
+xhip HIB HI_H VCORE VCORE sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhin HIB HI_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * MSINK unit and bank: a quarter of MCG1's density, keeps the pass conducting at no load
 xmsk VSS VAMP VCORE VCORE sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u

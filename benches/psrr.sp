@@ -1,0 +1,23 @@
+* gyrail supply rejection, high range, full load
+.include benches/harness.inc
+.include cells/gyrail.spice
+.param vac=1
+
+xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF gyrail
+ven EN 0 {vdd}
+
+vbhi BIAS_HI 0 1.2
+vseg SEGL_EN 0 1.2
+vsof SEGS_OFF 0 1.2
+
+iload VCORE 0 3m
+xcl VCORE 0 cap_cmim w=816.5u l=816.5u
+
+.option reltol=1e-4
+.control
+set num_threads=1
+ac dec 20 100 100meg
+let ratio = v(VCORE)/v(VIN)
+wrdata psrr.dat real(ratio) imag(ratio)
+.endc
+.end

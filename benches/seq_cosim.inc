@@ -1,0 +1,34 @@
+* gyrail_seq under d_cosim
+
+* The deck defines the d_cosim model gyrail_seq_rtl, because $ROOT in the path
+* to build/rtl/gyrail_seq.vvp is only filled in there.
+.subckt gyrail_seq_cosim VCORE VSS CLK RST_N RANGE_REQ BIAS_HI SEGL_EN SEGS_OFF RANGE_ACK
+
+* input bridges
+ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(RANGE_REQ VSS)] [clk_d rst_n_d req_d] seq_in
+.model seq_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=50p fall_delay=50p
+
+* sequencer
+aseq [clk_d rst_n_d req_d] [bias_d segl_d segs_d ack_d] gyrail_seq_rtl
+
+* output bridges
+aout [bias_d segl_d segs_d ack_d]
++ [%vd(bias_a VSS) %vd(segl_a VSS) %vd(segs_a VSS) %vd(ack_a VSS)] seq_out
+.model seq_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6
++ input_load=1f t_rise=100p t_fall=100p
+
+* output buffers on VCORE
+xbias bias_a BIAS_HI VCORE VSS seq_buffer
+xsegl segl_a SEGL_EN VCORE VSS seq_buffer
+xsegs segs_a SEGS_OFF VCORE VSS seq_buffer
+xack ack_a RANGE_ACK VCORE VSS seq_buffer
+
+.ends
+
+* output cell stand-in, sized like a small standard-cell buffer
+.subckt seq_buffer IN OUT VCORE VSS
+xn1 mid IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xp1 mid IN VCORE VCORE sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xn2 OUT mid VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xp2 OUT mid VCORE VCORE sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+.ends
