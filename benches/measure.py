@@ -133,29 +133,37 @@ def loop_gain(tv, ti):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def unwrapped_phase(gain):
+    """Phase in degrees, unwrapped from the lowest frequency up."""
+    phases = [math.degrees(cmath.phase(gain[0]))]
+    for value in gain[1:]:
+        phase = math.degrees(cmath.phase(value))
+        phase += 360 * round((phases[-1] - phase) / 360)
+        phases.append(phase)
+    return phases
+
+
 def phase_margin(freq, gain):
     """Lowest phase margin, in degrees, over the falling unity crossings of |T|.
 
     T is the return ratio with the loop's own inversion taken out, so a loop with
-    negative feedback has a phase near 0 where its gain is high. The fast loop,
+    negative feedback has a phase near 0 where its gain is high, and the margin is
+    its distance from -180 degrees (negative for positive feedback). The fast loop,
     broken with the slow loop closed, has little gain at DC because the slow loop
     holds VCORE there, so only falling crossings count.
     """
     peak = max(abs(value) for value in gain)
     if peak <= 1:
         raise MeasureError(f"loop gain peaks at {peak:.3g}, never above 1")
+    phases = unwrapped_phase(gain)
     margins = []
     for index in range(1, len(gain)):
         before, after = abs(gain[index - 1]), abs(gain[index])
         if before > 1 >= after:
             # interpolate the phase on log magnitude
-            share = math.log(before) / (math.log(before) - math.log(after)) if before != after else 0.0
-            phase0 = cmath.phase(gain[index - 1])
-            phase1 = cmath.phase(gain[index])
-            turn = phase1 - phase0
-            turn -= 2 * math.pi * round(turn / (2 * math.pi))
-            phase = phase0 + share * turn
-            margins.append(180.0 - abs(math.degrees(phase)))
+            share = math.log(before) / (math.log(before) - math.log(after))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            margins.append((phase + 360) % 360 - 180)
     if not margins:
         raise MeasureError("no unity crossing in the swept band")
     return min(margins)
@@ -261,7 +269,38 @@ def bench_range_change(folder, params):
     figure("vcore_dev_down_mv", 1e3 * deviation(times, vcore, down, params["t_end"], level))
 
 
-BENCHES = {"range_change": bench_range_change, "stability": bench_stability, "startup": bench_startup, "undershoot": bench_step,
+def read_windows(path):
+    """(start, stop) pairs from `settle START STOP` lines."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    windows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                if words[0] != "settle" or len(words) != 3:
+                    raise ValueError
+                start, stop = float(words[1]), float(words[2])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: garbled window")
+            if stop <= start:
+                raise MeasureError(f"{path}:{number}: empty window")
+            windows.append((start, stop))
+    if not windows:
+        raise MeasureError(f"{path}: no windows")
+    return windows
+
+
+def bench_scenario(folder, params):
+    """Worst settled |VCORE - 1.2 V| over the deck's settled windows."""
+    times, vcore = read_wave(os.path.join(folder, "vcore.dat"))
+    windows = read_windows(os.path.join(folder, "windows.txt"))
+    figure("vcore_error_mv", 1e3 * worst_error(times, vcore, windows, 1.2))
+
+
+BENCHES = {"scenario": bench_scenario, "range_change": bench_range_change, "stability": bench_stability, "startup": bench_startup, "undershoot": bench_step,
            "iq": bench_iq, "dc": bench_dc, "psrr": bench_psrr}
 
 

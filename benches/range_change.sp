@@ -8,11 +8,10 @@
 xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF gyrail
 ven EN 0 {vdd}
 
-* core logic on VCORE: clock, reset, range request
-vclk clk 0 pulse(0 1.2 25n 1n 1n 24n 50n)
+* core logic on VCORE: reset, range request; the sequencer's 20 MHz clock is digital
 vrst rst_n 0 pwl(0 0 2u 0 2.01u 1.2)
 vreq req 0 pwl(0 0 20u 0 20.01u 1.2 150u 1.2 150.01u 0)
-xseq VCORE 0 clk rst_n req BIAS_HI SEGL_EN SEGS_OFF ACK gyrail_seq_cosim
+xseq VCORE 0 rst_n req BIAS_HI SEGL_EN SEGS_OFF ACK gyrail_seq_cosim
 
 iload VCORE 0 50u
 xcl VCORE 0 cap_cmim w=816.5u l=816.5u

@@ -2,10 +2,18 @@
 
 * The deck defines the d_cosim model gyrail_seq_rtl, because $ROOT in the path
 * to build/rtl/gyrail_seq.vvp is only filled in there.
-.subckt gyrail_seq_cosim VCORE VSS CLK RST_N RANGE_REQ BIAS_HI SEGL_EN SEGS_OFF RANGE_ACK
+.subckt gyrail_seq_cosim VCORE VSS RST_N RANGE_REQ BIAS_HI SEGL_EN SEGS_OFF RANGE_ACK
+
+* 20 MHz clock, made in the digital domain with 1 ns edges. It reaches only the
+* sequencer's flops, and an analog clock costs a millisecond run about five times
+* the CPU time for the same events at the flops. VCORE is only the oscillator's
+* (flat) control input.
+aclk VCORE clk_d seq_clock
+.model seq_clock d_osc cntl_array=[-1 2] freq_array=[20e6 20e6] duty_cycle=0.5
++ init_phase=180 rise_delay=1n fall_delay=1n
 
 * input bridges
-ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(RANGE_REQ VSS)] [clk_d rst_n_d req_d] seq_in
+ain [%vd(RST_N VSS) %vd(RANGE_REQ VSS)] [rst_n_d req_d] seq_in
 .model seq_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=50p fall_delay=50p
 
 * sequencer

@@ -1,5 +1,7 @@
 * gyrail loop gains, fast loop broken at VSNS and slow loop at VFB (Middlebrook double injection)
-.param cload=1n hirange=0 loadfrac=0
+.param cload=1n hirange=0 loadfrac=0 handover=0
+* handover 1 holds bias high with the small segment alone (sequencer state 1/0/0),
+* handover 2 adds the large segment's driver (1/1/0); both in the low range's load
 
 * the top's wiring, with the two loop breaks added
 xbias VIN 0 IBIAS VIN HI_H VBN VBNC VBP VBPC VBNA VBC gyrail_bias
@@ -37,9 +39,9 @@ vinjs FBE FBX dc 0 ac 0
 iinjs 0 FBX dc 0 ac 0
 
 * range inputs from the core's 1.2 V logic
-vbhi bhis 0 {1.2*hirange}
+vbhi bhis 0 {1.2*max(hirange, min(handover, 1))}
 rbhi bhis BIAS_HI 1k
-vseg segs 0 {1.2*hirange}
+vseg segs 0 {1.2*max(hirange, handover > 1.5 ? 1 : 0)}
 rseg segs SEGL_EN 1k
 vsof sofs 0 {1.2*hirange}
 rsof sofs SEGS_OFF 1k

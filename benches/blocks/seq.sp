@@ -6,12 +6,11 @@ gyrail range sequencer, d_cosim smoke test
 * supply and stimulus
 vsup vsup 0 1.2
 rsup vsup vcore 2
-vclk clk 0 pulse(0 1.2 25n 1n 1n 24n 50n)
 vrst rst_n 0 pwl(0 0 1u 0 1.001u 1.2)
 vreq range_req 0 pwl(0 0 5u 0 5.001u 1.2 60u 1.2 60.001u 0
 + 100u 0 100.001u 1.2 103u 1.2 103.001u 0 113u 0 113.001u 1.2)
 
-xseq vcore 0 clk rst_n range_req bias_hi segl_en segs_off range_ack gyrail_seq_cosim
+xseq vcore 0 rst_n range_req bias_hi segl_en segs_off range_ack gyrail_seq_cosim
 
 * next-stage loads
 cbias bias_hi 0 5f

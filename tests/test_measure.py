@@ -1,0 +1,283 @@
+"""Known-answer tests for benches/measure.py."""
+import cmath
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stdout, redirect_stderr
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+def dip(depth, step=20e-6, width=2e-6, level=1.2, points=2001, stop=60e-6):
+    """Flat level with a triangular dip of `depth` (negative: a bump) starting at `step`."""
+    times = [stop * index / (points - 1) for index in range(points)]
+    values = []
+    for t in times:
+        if step <= t <= step + width:
+            share = 1 - abs(t - step - width / 2) / (width / 2)
+            values.append(level - depth * share)
+        else:
+            values.append(level)
+    return times, values
+
+
+def write(folder, name, rows):
+    with open(os.path.join(folder, name), "w") as handle:
+        for row in rows:
+            handle.write(" ".join(str(value) for value in row) + "\n")
+
+
+class Waveforms(unittest.TestCase):
+    def test_undershoot_known_depth(self):
+        times, values = dip(0.1)
+        self.assertAlmostEqual(measure.undershoot(times, values, 20e-6), 0.1, delta=1e-3)
+
+    def test_undershoot_ignores_a_bump(self):
+        # a swapped sign must not read as an undershoot
+        times, values = dip(-0.1)
+        self.assertAlmostEqual(measure.undershoot(times, values, 20e-6), 0.0, delta=1e-4)
+        self.assertAlmostEqual(measure.overshoot(times, values, 20e-6), 0.1, delta=1e-3)
+
+    def test_undershoot_before_the_step_is_not_counted(self):
+        # a dip that ends before the step is outside the window
+        times, values = dip(0.1, step=10e-6)
+        self.assertAlmostEqual(measure.undershoot(times, values, 20e-6), 0.0, delta=1e-6)
+
+    def test_settled_level_is_time_weighted(self):
+        times = [0.0, 1.0, 3.0]
+        values = [0.0, 1.0, 1.0]
+        # 0.5 over the first second, 1 over the next two
+        self.assertAlmostEqual(measure.settled_level(times, values, 0.0, 3.0), 2.5 / 3)
+
+    def test_settle_time_takes_the_last_entry(self):
+        times = [0, 1, 2, 3, 4, 5, 6]
+        values = [0.0, 1.2, 1.3, 1.2, 1.2, 1.2, 1.2]
+        # enters at 1, leaves at 2, enters again at 3
+        self.assertEqual(measure.settle_time(times, values, 0.5, 1.14, 1.26), 2.5)
+
+    def test_settle_time_fails_when_never_settled(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time([0, 1, 2], [0.0, 0.5, 1.0], 0, 1.14, 1.26)
+
+    def test_worst_error_in_both_orders(self):
+        times = [0, 1, 2, 3, 4, 5]
+        values = [1.21, 1.21, 0, 0, 1.17, 1.17]
+        first = measure.worst_error(times, values, [(0, 1), (4, 5)], 1.2)
+        second = measure.worst_error(times, values, [(4, 5), (0, 1)], 1.2)
+        self.assertAlmostEqual(first, 0.03)
+        self.assertAlmostEqual(second, 0.03)
+        values = [1.17, 1.17, 0, 0, 1.21, 1.21]
+        self.assertAlmostEqual(measure.worst_error(times, values, [(0, 1), (4, 5)], 1.2), 0.03)
+
+    def test_deviation_both_signs(self):
+        times = [0, 1, 2, 3]
+        self.assertAlmostEqual(measure.deviation(times, [1.2, 1.25, 1.18, 1.2], 0, 3, 1.2), 0.05)
+        self.assertAlmostEqual(measure.deviation(times, [1.2, 1.15, 1.22, 1.2], 0, 3, 1.2), 0.05)
+
+
+class LoopGain(unittest.TestCase):
+    @staticmethod
+    def two_pole(gain, pole1, pole2, freqs):
+        return [gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2)) for f in freqs]
+
+    @staticmethod
+    def sweep(start=0.1, stop=1e10, per_decade=200):
+        count = int(per_decade * math.log10(stop / start)) + 1
+        return [start * 10 ** (index / per_decade) for index in range(count)]
+
+    def exact_margin(self, gain, pole1, pole2):
+        # solve |T| = 1 by bisection on log frequency
+        low, high = math.log(pole1 / 10), math.log(1e12)
+        for _ in range(200):
+            middle = (low + high) / 2
+            f = math.exp(middle)
+            if abs(gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2))) > 1:
+                low = middle
+            else:
+                high = middle
+        f = math.exp(low)
+        return 180 - math.degrees(math.atan(f / pole1) + math.atan(f / pole2))
+
+    def test_two_pole_margin(self):
+        freqs = self.sweep()
+        for pole2 in (1e6, 3e6, 1e7):
+            gain = self.two_pole(1000, 1e3, pole2, freqs)
+            expected = self.exact_margin(1000, 1e3, pole2)
+            self.assertAlmostEqual(measure.phase_margin(freqs, gain), expected, delta=0.5)
+
+    def test_margin_tells_a_factor_two_in_the_second_pole(self):
+        freqs = self.sweep()
+        near = measure.phase_margin(freqs, self.two_pole(1000, 1e3, 1e6, freqs))
+        far = measure.phase_margin(freqs, self.two_pole(1000, 1e3, 2e6, freqs))
+        self.assertGreater(far - near, 10)
+
+    def test_positive_feedback_has_no_margin(self):
+        freqs = self.sweep()
+        gain = [-value for value in self.two_pole(1000, 1e3, 1e7, freqs)]
+        self.assertLess(measure.phase_margin(freqs, gain), 5)
+
+    def test_band_pass_loop_counts_the_falling_crossing(self):
+        # the fast loop with the slow loop closed: a zero at DC, poles at 1 kHz and 10 MHz
+        freqs = self.sweep()
+        gain = [1000 * (1j * f / 1e3) / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e3) * (1 + 1j * f / 1e7))
+                for f in freqs]
+        margin = measure.phase_margin(freqs, gain)
+        self.assertTrue(0 < margin < 180)
+        # at the falling crossing near 1 MHz the 10 MHz pole costs about 5.7 degrees and the
+        # 1 kHz pole pair, net of the zero, about 90 degrees
+        self.assertAlmostEqual(margin, 180 - 90 - 5.7, delta=2)
+
+    def test_loop_below_one_fails(self):
+        freqs = self.sweep()
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(freqs, self.two_pole(0.5, 1e3, 1e7, freqs))
+
+    def test_double_injection_recovers_the_loop(self):
+        # with an ideal current side (Ti very large) T equals Tv
+        for tv in (10 + 0j, -3 + 4j):
+            self.assertTrue(cmath.isclose(measure.loop_gain(tv, 1e15), tv, rel_tol=1e-9))
+        # equal return ratios give (T' - 1) / 2
+        self.assertTrue(cmath.isclose(measure.loop_gain(9, 9), 4))
+
+
+class Files(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def run_bench(self, name):
+        out, err = io.StringIO(), io.StringIO()
+        old = os.environ.get("SIGNOFF_DIR")
+        os.environ["SIGNOFF_DIR"] = self.folder
+        try:
+            with redirect_stdout(out), redirect_stderr(err):
+                code = measure.main(["measure.py", name])
+        finally:
+            if old is None:
+                del os.environ["SIGNOFF_DIR"]
+            else:
+                os.environ["SIGNOFF_DIR"] = old
+        figures = {}
+        for line in out.getvalue().splitlines():
+            key, value = line.split(" = ")
+            figures[key] = float(value)
+        return code, figures
+
+    def test_missing_file_fails(self):
+        for bench in ("startup", "undershoot", "iq", "dc", "stability", "psrr", "range_change", "scenario"):
+            code, figures = self.run_bench(bench)
+            self.assertEqual(code, 1, bench)
+            self.assertEqual(figures, {}, bench)
+
+    def test_garbled_wave_fails(self):
+        write(self.folder, "vcore.dat", [(0, 1.2), (1e-6, "x")])
+        write(self.folder, "params.txt", [("t_step", 20e-6)])
+        self.assertEqual(self.run_bench("undershoot")[0], 1)
+        write(self.folder, "vcore.dat", [(0, 1.2, 3), (1e-6, 1.2, 3)])
+        self.assertEqual(self.run_bench("undershoot")[0], 1)
+        write(self.folder, "vcore.dat", [(0, 1.2), (1e-6, "nan")])
+        self.assertEqual(self.run_bench("undershoot")[0], 1)
+        write(self.folder, "vcore.dat", [(1e-6, 1.2), (0, 1.2)])
+        self.assertEqual(self.run_bench("undershoot")[0], 1)
+
+    def test_undershoot_bench(self):
+        times, values = dip(0.08)
+        write(self.folder, "vcore.dat", zip(times, values))
+        write(self.folder, "params.txt", [("t_step", 20e-6), ("t_after", 30e-6)])
+        code, figures = self.run_bench("undershoot")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["undershoot_mv"], 80, delta=1)
+        self.assertAlmostEqual(figures["settled_v"], 1.2, delta=1e-6)
+
+    def test_startup_bench(self):
+        times = [index * 1e-6 for index in range(1001)]
+        values = [min(1.2, max(0.0, (t - 10e-6) * 1e4)) for t in times]
+        write(self.folder, "vcore.dat", zip(times, values))
+        write(self.folder, "params.txt", [("t_enable", 10e-6)])
+        code, figures = self.run_bench("startup")
+        self.assertEqual(code, 0)
+        # 1.14 V is reached 114 us after enable
+        self.assertAlmostEqual(figures["wake_us"], 114, delta=1.5)
+        self.assertAlmostEqual(figures["vcore_settled_v"], 1.2, delta=1e-6)
+
+    def test_iq_bench(self):
+        times = [index * 1e-6 for index in range(301)]
+        current = [2.5e-6 if t < 150e-6 else 40e-6 for t in times]
+        write(self.folder, "iin.dat", zip(times, current))
+        write(self.folder, "params.txt", [("low_start", 60e-6), ("low_stop", 100e-6),
+                                          ("high_start", 260e-6), ("high_stop", 300e-6)])
+        code, figures = self.run_bench("iq")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["iq_low_ua"], 2.5, delta=1e-6)
+        self.assertAlmostEqual(figures["iq_high_ua"], 40, delta=1e-6)
+
+    def test_dc_bench_in_both_orders(self):
+        rows = [("l0", 1.19, 0.4, 1e-6, 0), ("h3m", 1.25, 0.5, 0, 3e-3)]
+        for order in (rows, rows[::-1]):
+            write(self.folder, "dc.txt", order)
+            code, figures = self.run_bench("dc")
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["vcore_min_v"], 1.19)
+            self.assertAlmostEqual(figures["vcore_max_v"], 1.25)
+
+    def test_dc_bench_garbled(self):
+        write(self.folder, "dc.txt", [("l0", 1.19, 0.4), ("h0", "oops", 0.4)])
+        self.assertEqual(self.run_bench("dc")[0], 1)
+
+    def test_psrr_bench(self):
+        # 20 dB/decade from -60 dB at 1 kHz: -40 dB at 10 kHz
+        freqs = [1e2 * 10 ** (index / 10) for index in range(41)]
+        rows = []
+        for f in freqs:
+            ratio = 1e-3 * f / 1e3
+            rows.append((f, ratio, f, 0.0))
+        write(self.folder, "psrr.dat", rows)
+        code, figures = self.run_bench("psrr")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["psrr_10k_db"], 40, delta=0.1)
+
+    def test_scenario_windows(self):
+        times = [index * 1e-6 for index in range(101)]
+        values = [1.2] * 101
+        values[30] = 1.25
+        values[70] = 1.13
+        write(self.folder, "vcore.dat", zip(times, values))
+        write(self.folder, "windows.txt", [("settle", 20e-6, 40e-6), ("settle", 60e-6, 80e-6)])
+        code, figures = self.run_bench("scenario")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["vcore_error_mv"], 70, delta=1e-6)
+        write(self.folder, "windows.txt", [("settle", 60e-6, 80e-6), ("settle", 20e-6, 40e-6)])
+        self.assertAlmostEqual(self.run_bench("scenario")[1]["vcore_error_mv"], 70, delta=1e-6)
+        write(self.folder, "windows.txt", [("settle", 80e-6, 60e-6)])
+        self.assertEqual(self.run_bench("scenario")[0], 1)
+
+    def test_range_change_bench(self):
+        times = [index * 1e-6 for index in range(301)]
+        values = [1.2] * 301
+        values[40] = 1.24
+        values[200] = 1.15
+        write(self.folder, "vcore.dat", zip(times, values))
+        write(self.folder, "params.txt", [("t_up", 20e-6), ("t_down", 150e-6), ("t_end", 300e-6)])
+        code, figures = self.run_bench("range_change")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["vcore_dev_mv"], 50, delta=1e-6)
+        self.assertAlmostEqual(figures["vcore_dev_up_mv"], 40, delta=1e-6)
+        self.assertAlmostEqual(figures["vcore_dev_down_mv"], 50, delta=1e-6)
+
+    def test_stability_bench(self):
+        freqs = LoopGain.sweep(1, 1e10, 20)
+        tv = LoopGain.two_pole(1000, 1e3, 3e6, freqs)
+        rows = [(f, v.real, f, v.imag, f, 1e15, f, 0.0) for f, v in zip(freqs, tv)]
+        write(self.folder, "loop_fast.dat", rows)
+        write(self.folder, "loop_slow.dat", rows)
+        code, figures = self.run_bench("stability")
+        self.assertEqual(code, 0)
+        expected = LoopGain().exact_margin(1000, 1e3, 3e6)
+        self.assertAlmostEqual(figures["pm_fast_deg"], expected, delta=1)
+
+
+if __name__ == "__main__":
+    unittest.main()
