@@ -6,6 +6,8 @@
 + sim_args=["$ROOT/build/rtl/gyrail_seq.vvp"] delay=100p
 
 xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF gyrail
+* start the operating point from the regulating state; the loops also have a state with VAMP at ground
+.nodeset v(VCORE)=1.2 v(xdut.vamp)=0.45 v(xdut.vfb)=0.6
 ven EN 0 {vdd}
 
 * core logic on VCORE: reset, range request; the sequencer's 20 MHz clock is digital

@@ -17,8 +17,8 @@ xmsk VSS VAMP VCORE VCORE sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd
 xmskb B2 VAMP VCORE VCORE sg13_hv_pmos w=3.5u l=1u ng=7 as=1.19p ad=1.19p ps=11.8u pd=11.8u
 xswk B2 HI_H VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* MCG2 fold cascode: F sits one VGS below VBC
-xmcg2 D VBC F VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MCG2 fold cascode: F sits one VGS below VBC; wide so F stays above 0.3 V at 8 uA, hot
+xmcg2 D VBC F VSS sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
 
 xwa VAMP VSS cparasitic c=20f
 xwd D VSS cparasitic c=10f
