@@ -1,11 +1,11 @@
 * gyrail_gdrv: level shift of I2 and the common-source gate drivers
 .subckt gyrail_gdrv VIN VSS D PG_S PG_L SEGL_H SOFF_H
 
-* fold load and mirror, k = 3; wide enough that D stays above 0.9 V at 8 uA, hot, 2.0 V
-xmpi D D VIN VIN sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmpm1 NI D VIN VIN sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmpm2 NI D VIN VIN sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmpm3 NI D VIN VIN sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* fold load and mirror, k = 3; wide enough that D stays near 0.9 V at 16 uA, 2.0 V
+xmpi D D VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmpm1 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmpm2 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmpm3 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * driver input diode, wide so MND_L stays saturated with PG_L at 0.5 V
 xmni NI NI VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -16,8 +16,8 @@ xsws SS SOFFB VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.
 xisp SOFFB SOFF_H VIN VIN sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xisn SOFFB SOFF_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* large-segment driver, m = 9, enabled by SEGL_H through a slow gate
-xmndl PG_L NI SL VSS sg13_hv_nmos w=36u l=0.5u ng=4 as=6.12p ad=6.12p ps=44.7u pd=44.7u
+* large-segment driver, m = 4.5: 216 uA at most from IF = 16 uA, enabled by SEGL_H through a slow gate
+xmndl PG_L NI SL VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=3.06p ad=3.06p ps=22.4u pd=22.4u
 * switch drops under 20 mV at 220 uA
 xswl SL SEGLR VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=6.8p ad=6.8p ps=47.4u pd=47.4u
 xilp SEGLB SEGL_H VIN VIN sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
