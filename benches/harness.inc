@@ -1,5 +1,9 @@
 * bench supplies and references for gyrail
 
+* Sub-nanoamp branches: the default gmin of 1 pS sent several operating points to
+* ngspice's transient fallback, which stopped in states that a transient leaves.
+.option gmin=1e-15
+
 * battery, 0.5 ohm of source and wiring; a deck sets vac for rejection
 .param vac=0
 vsup vbat 0 dc {vdd} ac {vac}

@@ -23,7 +23,7 @@ aseq [clk_d rst_n_d req_d] [bias_d segl_d segs_d ack_d] gyrail_seq_rtl
 aout [bias_d segl_d segs_d ack_d]
 + [%vd(bias_a VSS) %vd(segl_a VSS) %vd(segs_a VSS) %vd(ack_a VSS)] seq_out
 .model seq_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6
-+ input_load=1f t_rise=100p t_fall=100p
++ input_load=1f t_rise=1n t_fall=1n
 
 * output buffers on VCORE
 xbias bias_a BIAS_HI VCORE VSS seq_buffer

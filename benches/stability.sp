@@ -20,6 +20,9 @@ xwpgs PG_S 0 cparasitic c=20f
 xwfb FBE 0 cparasitic c=30f
 xwhi HI_H 0 cparasitic c=30f
 
+* start the operating point from the regulating state
+.nodeset v(VCORE)=1.2 v(VAMP)=0.45 v(FBX)=0.6 v(FBE)=0.6
+
 * supplies and references
 vsup vbat 0 {vdd}
 rsup vbat VIN 0.5
@@ -50,7 +53,7 @@ rsof sofs SEGS_OFF 1k
 iload VCORE 0 {loadfrac*(hirange > 0.5 ? 3m : 50u)}
 xcl VCORE 0 cap_cmim w={sqrt(cload/1.5e-15)*1u} l={sqrt(cload/1.5e-15)*1u}
 
-.option reltol=1e-4
+.option reltol=1e-4 gmin=1e-15
 .control
 set num_threads=1
 
