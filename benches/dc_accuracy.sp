@@ -3,6 +3,7 @@
 .include cells/gyrail.spice
 
 .param hr=0 iload=0
+.param range_bias={hr} range_segl={hr} range_soff={hr}
 xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF gyrail
 * start the operating point from the regulating state; the loops also have a state with VAMP at ground
 .nodeset v(VCORE)=1.2 v(xdut.vamp)=0.45 v(xdut.vfb)=0.6
@@ -28,18 +29,44 @@ foreach il 0 50u
   alterparam iload=$il
   reset
   op
+  let vc = v(VCORE)
+  let va = v(xdut.vamp)
   let is = @n.xdut.xpass.xmps.nsg13_hv_pmos[ids]
-  let il = @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
-  echo "l$il $&v(VCORE) $&v(xdut.vamp) $&is $&il" >> dc.txt
+  let ig = @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
+  * An operating point that ngspice reached only through its transient fallback
+  * can stop short of regulation; settle it by a real transient then.
+  if abs(v(xdut.vfb) - v(VREF)) > 3m
+    save v(VCORE) v(xdut.vamp) @n.xdut.xpass.xmps.nsg13_hv_pmos[ids] @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
+    tran 100n 400u 0 200n
+    let last = length(v(VCORE)) - 1
+    let vc = v(VCORE)[last]
+    let va = v(xdut.vamp)[last]
+    let is = @n.xdut.xpass.xmps.nsg13_hv_pmos[ids][last]
+    let ig = @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids][last]
+  end
+  echo "l$il $&vc $&va $&is $&ig" >> dc.txt
 end
 alterparam hr=1
 foreach il 0 50u 3m
   alterparam iload=$il
   reset
   op
+  let vc = v(VCORE)
+  let va = v(xdut.vamp)
   let is = @n.xdut.xpass.xmps.nsg13_hv_pmos[ids]
-  let il = @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
-  echo "h$il $&v(VCORE) $&v(xdut.vamp) $&is $&il" >> dc.txt
+  let ig = @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
+  * An operating point that ngspice reached only through its transient fallback
+  * can stop short of regulation; settle it by a real transient then.
+  if abs(v(xdut.vfb) - v(VREF)) > 3m
+    save v(VCORE) v(xdut.vamp) @n.xdut.xpass.xmps.nsg13_hv_pmos[ids] @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
+    tran 100n 400u 0 200n
+    let last = length(v(VCORE)) - 1
+    let vc = v(VCORE)[last]
+    let va = v(xdut.vamp)[last]
+    let is = @n.xdut.xpass.xmps.nsg13_hv_pmos[ids][last]
+    let ig = @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids][last]
+  end
+  echo "h$il $&vc $&va $&is $&ig" >> dc.txt
 end
 .endc
 .end

@@ -18,5 +18,12 @@ cref VREF 0 1p
 iref VIN IBIAS {ibias}
 rref_out VIN IBIAS 1g
 
+* The level shifters' latches are bistable, and an operating point that has to
+* choose their state alone can fail. A deck sets the range it starts in.
+.param range_bias=0 range_segl=0 range_soff=0
+.nodeset v(xdut.xls.hi_a)={vdd*(1-range_bias)} v(xdut.xls.hi_b)={vdd*range_bias}
+.nodeset v(xdut.xls.segl_a)={vdd*(1-range_segl)} v(xdut.xls.segl_b)={vdd*range_segl}
+.nodeset v(xdut.xls.soff_a)={vdd*(1-range_soff)} v(xdut.xls.soff_b)={vdd*range_soff}
+
 * sense line to the load
 rsns VCORE VSNS 1

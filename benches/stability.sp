@@ -8,7 +8,7 @@ xbias VIN 0 IBIAS VIN HI_H VBN VBNC VBP VBPC VBNA VBC gyrail_bias
 xea VIN 0 VREF FBE VAMP VBNA VBNC VBP VBPC VIN gyrail_ea
 xfvf VSNS VCORE VAMP F D VBC HI_H 0 gyrail_fvf
 xsink F 0 VBN VBNC HI_H gyrail_sink
-xgdrv VIN 0 D PG_S PG_L SEGL_H SOFF_H gyrail_gdrv
+xgdrv VIN 0 D PG_S PG_L SEGL_H SOFF_H HI_H gyrail_gdrv
 xpass VIN VCORE PG_S PG_L gyrail_pass
 xdiv VCORE FBX 0 gyrail_div
 xls VIN 0 VCORE BIAS_HI SEGL_EN SEGS_OFF HI_H SEGL_H SOFF_H VBP gyrail_lshift
@@ -22,6 +22,11 @@ xwhi HI_H 0 cparasitic c=30f
 
 * start the operating point from the regulating state
 .nodeset v(VCORE)=1.2 v(VAMP)=0.45 v(FBX)=0.6 v(FBE)=0.6
+* the level shifters' latches, in the state that the range inputs ask for
+.param hibit={max(hirange, min(handover, 1))} seglbit={max(hirange, handover > 1.5 ? 1 : 0)}
+.nodeset v(xls.hi_a)={vdd*(1-hibit)} v(xls.hi_b)={vdd*hibit}
+.nodeset v(xls.segl_a)={vdd*(1-seglbit)} v(xls.segl_b)={vdd*seglbit}
+.nodeset v(xls.soff_a)={vdd*(1-hirange)} v(xls.soff_b)={vdd*hirange}
 
 * supplies and references
 vsup vbat 0 {vdd}
@@ -42,9 +47,9 @@ vinjs FBE FBX dc 0 ac 0
 iinjs 0 FBX dc 0 ac 0
 
 * range inputs from the core's 1.2 V logic
-vbhi bhis 0 {1.2*max(hirange, min(handover, 1))}
+vbhi bhis 0 {1.2*hibit}
 rbhi bhis BIAS_HI 1k
-vseg segs 0 {1.2*max(hirange, handover > 1.5 ? 1 : 0)}
+vseg segs 0 {1.2*seglbit}
 rseg segs SEGL_EN 1k
 vsof sofs 0 {1.2*hirange}
 rsof sofs SEGS_OFF 1k

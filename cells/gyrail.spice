@@ -5,7 +5,7 @@ xbias VIN VSS IBIAS EN HI_H VBN VBNC VBP VBPC VBNA VBC gyrail_bias
 xea VIN VSS VREF VFB VAMP VBNA VBNC VBP VBPC EN gyrail_ea
 xfvf VSNS VCORE VAMP F D VBC HI_H VSS gyrail_fvf
 xsink F VSS VBN VBNC HI_H gyrail_sink
-xgdrv VIN VSS D PG_S PG_L SEGL_H SOFF_H gyrail_gdrv
+xgdrv VIN VSS D PG_S PG_L SEGL_H SOFF_H HI_H gyrail_gdrv
 xpass VIN VCORE PG_S PG_L gyrail_pass
 xdiv VCORE VFB VSS gyrail_div
 xls VIN VSS VCORE BIAS_HI SEGL_EN SEGS_OFF HI_H SEGL_H SOFF_H VBP gyrail_lshift

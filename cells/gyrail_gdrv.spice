@@ -1,5 +1,5 @@
 * gyrail_gdrv: level shift of I2 and the common-source gate drivers
-.subckt gyrail_gdrv VIN VSS D PG_S PG_L SEGL_H SOFF_H
+.subckt gyrail_gdrv VIN VSS D PG_S PG_L SEGL_H SOFF_H HI_H
 
 * fold load and mirror, k = 3; wide enough that D stays near 0.9 V at 16 uA, 2.0 V
 xmpi D D VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -7,17 +7,20 @@ xmpm1 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68
 xmpm2 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmpm3 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* driver input diode, wide so MND_L stays saturated with PG_L at 0.5 V
-xmni NI NI VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* driver input diode: unit, and a 15-unit bank in the high range, so that NI and
+* the small driver's current stay put when IF and I2 scale by 16
+xmni NI NI VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnib NI NI NB VSS sg13_hv_nmos w=7.5u l=0.5u as=2.55p ad=2.55p ps=16.4u pd=16.4u
+xswn NB HI_H VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* small-segment driver, m = 2, on unless SOFF_H
-xmnds PG_S NI SS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=17.4u pd=17.4u
+* small-segment driver, twice the unit, on unless SOFF_H
+xmnds PG_S NI SS VSS sg13_hv_nmos w=1.0u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xsws SS SOFFB VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xisp SOFFB SOFF_H VIN VIN sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xisn SOFFB SOFF_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* large-segment driver, m = 4.5: 216 uA at most from IF = 16 uA, enabled by SEGL_H through a slow gate
-xmndl PG_L NI SL VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=3.06p ad=3.06p ps=22.4u pd=22.4u
+* large-segment driver, 4.5 times the 16-unit diode: 216 uA at most from IF = 16 uA, enabled by SEGL_H through a slow gate
+xmndl PG_L NI SL VSS sg13_hv_nmos w=36u l=0.5u ng=4 as=6.12p ad=6.12p ps=44.7u pd=44.7u
 * switch drops under 20 mV at 220 uA
 xswl SL SEGLR VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=6.8p ad=6.8p ps=47.4u pd=47.4u
 xilp SEGLB SEGL_H VIN VIN sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
