@@ -184,10 +184,21 @@ def bench_stability(folder, params):
 
 
 def bench_startup(folder, params):
+    """Settled VCORE at the end, and the wake time from enable.
+
+    A VCORE that is outside the window at the end of the run has not woken within
+    it: the wake figure is then the run's length after enable, a lower bound, so
+    the row fails rather than the run.
+    """
     times, vcore = read_wave(os.path.join(folder, "vcore.dat"))
     enable = params["t_enable"]
     figure("vcore_settled_v", settled_level(times, vcore, times[-1] - 20e-6, times[-1]))
-    figure("wake_us", 1e6 * settle_time(times, vcore, enable, 1.14, 1.26))
+    try:
+        wake = settle_time(times, vcore, enable, 1.14, 1.26)
+    except MeasureError as error:
+        print(f"measure: {error}; wake_us is a lower bound", file=sys.stderr)
+        wake = times[-1] - enable
+    figure("wake_us", 1e6 * wake)
 
 
 def bench_step(folder, params):

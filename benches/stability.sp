@@ -21,11 +21,12 @@ xwfb FBE 0 cparasitic c=30f
 xwhi HI_H 0 cparasitic c=30f
 
 * start the operating point from the regulating state
-.nodeset v(VCORE)=1.2 v(VAMP)=0.45 v(FBX)=0.6 v(FBE)=0.6
-* the level shifters' latches, in the state that the range inputs ask for
-.param hibit={max(hirange, min(handover, 1))} seglbit={max(hirange, handover > 1.5 ? 1 : 0)}
-.nodeset v(xls.hi_a)={vdd*(1-hibit)} v(xls.hi_b)={vdd*hibit}
-.nodeset v(xls.segl_a)={vdd*(1-seglbit)} v(xls.segl_b)={vdd*seglbit}
+.nodeset v(VCORE)=1.2 v(VAMP)=0.4 v(FBX)=0.6 v(FBE)=0.6
+.nodeset v(F)=0.45 v(D)={vdd-0.9} v(xgdrv.ni)=0.7 v(PG_S)={vdd-0.6*(1-hirange)} v(PG_L)={vdd-0.7*hirange}
+* the level shifters' latches, in the state that the range inputs ask for; the
+* expressions are written out because a .param built on handover would keep its default
+.nodeset v(xls.hi_a)={vdd*(1-max(hirange,min(handover,1)))} v(xls.hi_b)={vdd*max(hirange,min(handover,1))}
+.nodeset v(xls.segl_a)={vdd*(1-max(hirange,handover>1.5?1:0))} v(xls.segl_b)={vdd*max(hirange,handover>1.5?1:0)}
 .nodeset v(xls.soff_a)={vdd*(1-hirange)} v(xls.soff_b)={vdd*hirange}
 
 * supplies and references
@@ -47,9 +48,9 @@ vinjs FBE FBX dc 0 ac 0
 iinjs 0 FBX dc 0 ac 0
 
 * range inputs from the core's 1.2 V logic
-vbhi bhis 0 {1.2*hibit}
+vbhi bhis 0 {1.2*max(hirange,min(handover,1))}
 rbhi bhis BIAS_HI 1k
-vseg segs 0 {1.2*seglbit}
+vseg segs 0 {1.2*max(hirange,handover>1.5?1:0)}
 rseg segs SEGL_EN 1k
 vsof sofs 0 {1.2*hirange}
 rsof sofs SEGS_OFF 1k

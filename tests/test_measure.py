@@ -203,6 +203,17 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(figures["wake_us"], 114, delta=1.5)
         self.assertAlmostEqual(figures["vcore_settled_v"], 1.2, delta=1e-6)
 
+    def test_startup_never_settled_fails_the_row(self):
+        times = [index * 1e-6 for index in range(1001)]
+        values = [min(0.82, max(0.0, (t - 10e-6) * 1e4)) for t in times]
+        write(self.folder, "vcore.dat", zip(times, values))
+        write(self.folder, "params.txt", [("t_enable", 10e-6)])
+        code, figures = self.run_bench("startup")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["vcore_settled_v"], 0.82, delta=1e-6)
+        # the run's length after enable, above any wake limit shorter than the run
+        self.assertAlmostEqual(figures["wake_us"], 990, delta=1e-6)
+
     def test_iq_bench(self):
         times = [index * 1e-6 for index in range(301)]
         current = [2.5e-6 if t < 150e-6 else 40e-6 for t in times]

@@ -1,0 +1,111 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with what caused it and what
+fixed it. The runs are schematic runs at the typical corner unless a note says
+otherwise.
+
+Bias held off after enable
+--------------------------
+
+The regulator's operating point was right, but a transient from EN low never
+started: VCORE stayed at 0.2 mV for 900 us. The first bias cell made VBNC from a
+PMOS leg cascoded on VBPC and VBPC from an NMOS leg cascoded on VBNC, and the
+reference diode was cascoded on VBNC too. With every node at zero after enable
+no leg could conduct. The legs that make VBP, VBPC and VBNC now have no
+cascodes, and the reference is a plain diode, so each bias voltage follows from
+IBIAS alone. The start-up bench settles in 175 us since.
+
+Range-change kick
+-----------------
+
+The first range change at 50 uA lifted VCORE by 140 mV within a microsecond of
+BIAS_HI. The sink's high-range leg was switched at F, and its switch's source
+sat near 0 V while off, so it conducted from about 0.6 V of HI_H, while the MCG1
+bank's switch, with its source on F, needed about 1.1 V. For that gap the leg
+sank 7 uA that the bank did not yet supply, I2 jumped, the small driver pulled
+PG_S down by 1.2 V and the pass over-charged the 1 nF.
+
+A second attempt made both switches long and weak and slowed HI_H to 3.6 us,
+so that each switch would limit its leg to a similar current while HI_H ramped.
+It gave 329 mV, because the threshold gap is the same and lasted longer.
+
+The fix keeps every switched node off F: the bank is switched at its sources by
+a PMOS driven from an inverter on VCORE, and the sink leg at its bottom, so
+both banks' drains sit on F all the time and join within a nanosecond of each
+other on a fast HI_H. With the first 8-unit bank this gave 46 mV up and 35 mV
+down at typical with the sequencer (range_change).
+
+Fast-loop margin at 100 pF
+--------------------------
+
+The locked stability rows fail at 100 pF. With the first cut the fast loop's
+margin is 12 to 24 degrees at 100 pF, and 78 to 87 degrees at 1 nF and 4.7 nF
+(schematic, typical, first stability runs). The crossover, Gm over CL, rises
+tenfold from 1 nF to 100 pF while the poles at F, D, MNI and the gate do not
+move, and in the low range at no load the fold and mirror poles sit at
+sub-microamp currents. This is not fixed yet and is on the pending list with
+its figures. The next step is to size the fold and mirror currents so their
+poles clear Gm/100 pF by three or more, and to degenerate MCG1 so Gm at full
+load falls near the 20 to 30 mS the undershoot rows need.
+
+Sequencer clock cost
+--------------------
+
+With a 20 MHz analog clock through an adc_bridge, the 300 us range-change
+bench took five minutes of CPU and the 1 ms scenario would have taken about
+eighteen, because each clock edge forced several analog time steps. The clock
+now comes from a digital oscillator (d_osc, 1 ns edges) inside the
+co-simulation wrapper. It reaches only the sequencer's flops, and the
+range-change figures were the same to 0.01 mV at one fifth of the CPU time.
+
+Dropout at 2.0 V, fast and hot
+------------------------------
+
+The DC bench found VCORE at 0.78 V with 3 mA at fast_hot and VIN = 2.0 V. The
+large segment (144/0.5 um) needs a VSG of about 1.45 V for 3.6 mA at 0.74 V of
+drop, and the gate could not get below 0.64 V: MPI at 8 uA took D down to
+0.7 V, MCG2 pulled F to 0.21 V and starved the sink, and MND_L left saturation.
+MPI and MPM are now 6 um wide, MCG2 16 um, MNI and MND_L four times wider with a
+40 um enable switch, and the segment is 216/0.4 um (MPD_L 5.4/0.4 um, N = 40).
+All three corners now hold 3 mA at 2.0 and 3.3 V with PG_L at 0.72 V or more.
+
+Operating points in the wrong state
+-----------------------------------
+
+Several DC and AC runs returned VCORE between 0.2 and 0.9 V with VAMP near
+ground, and three stability runs found a loop gain below one. Each time ngspice's
+gmin and source stepping had failed and its transient fallback had stopped in a
+state that a real transient leaves within microseconds (checked by running a
+transient from that state: it returns to 1.198 V). The level shifters' latches
+were the main cause, because the operating point had to choose their state
+alone. The benches now give nodesets for VCORE, VAMP, VFB and the latch nodes in
+the state their range inputs ask for, use gmin = 1e-15, and the DC bench
+settles any case whose VFB misses VREF by more than 3 mV with a 400 us transient.
+
+VBN droop when the sink leg joins
+---------------------------------
+
+After the bank was widened to 15 units, the range change at fast_hot dipped
+VCORE by 63 mV within 1.5 us of BIAS_HI. The 150/4 um sink leg, switched at its
+source, pulls its own gate charge out of VBN when its source falls to ground,
+and VBN fell from 0.544 to 0.481 V, which cut every IF leg, the unit's too,
+several times over until the 100 nA reference recharged it. Switching the leg
+between its bottom device and its cascode was tried and made it worse at
+slow_cold (a failed run, 788 mV), so it was not kept. Banking the driver's input
+diode with HI_H (below) brought the worst corner from 84 to 63 mV. The remaining
+fix is a separate gate bias for the leg, fed by its own current, so that the leg
+ramps in without touching VBN. It is listed as pending with range_change.
+
+Small segment slammed at the hand-over
+--------------------------------------
+
+With one MNI diode for both ranges, I2 scales by 16 with the bias, so in the
+hand-over states the small driver ran at sixteen times its low-range current.
+On the descent, when SEGS_OFF fell with the bias still high, the small segment
+over-charged VCORE by up to 72 mV. MNI is now a unit plus a 15-unit bank switched
+by HI_H, so NI, and the small driver's current with it, stay where they were
+when the bias changes; gyrail_gdrv gained the HI_H port for it. The descent now
+deviates 40 to 44 mV at every corner. The wider NI node costs fast-loop margin
+at 100 pF (about 10 to 20 degrees in the high range), which is already failing
+and listed.
