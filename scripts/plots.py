@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's curves from a finished signoff run into doc/plots/.
+
+usage: scripts/plots.py [build/signoff/gyrail]
+"""
+import math
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+NOTE = "schematic, typical corner"
+
+
+def wave(folder, bench, run="typical", name="vcore.dat"):
+    return measure.read_wave(os.path.join(folder, "spec", bench, run, name))
+
+
+def save(figure, name):
+    os.makedirs("doc/plots", exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(os.path.join("doc/plots", name), dpi=90)
+    plt.close(figure)
+
+
+def startup(folder):
+    times, vcore = wave(folder, "startup")
+    figure, axes = plt.subplots(figsize=(6, 3))
+    axes.plot([t * 1e6 for t in times], vcore)
+    axes.axhspan(1.14, 1.26, color="0.9")
+    axes.set(xlabel="time (us), enable at 10 us", ylabel="VCORE (V)", title=f"Start-up from enable, low range ({NOTE})")
+    save(figure, "startup.png")
+
+
+def steps(folder):
+    figure, (high, low) = plt.subplots(1, 2, figsize=(8, 3))
+    for axes, bench, title, start, stop in ((high, "undershoot_high", "0.1 to 3 mA in 100 ns, high range", 18, 40),
+                                            (low, "undershoot_low", "1 to 50 uA in 1 us, low range", 15, 120)):
+        times, vcore = wave(folder, bench)
+        picked = [(t * 1e6, v) for t, v in zip(times, vcore) if start <= t * 1e6 <= stop]
+        axes.plot([p[0] for p in picked], [p[1] for p in picked])
+        axes.set(xlabel="time (us), step at 20 us", ylabel="VCORE (V)", title=title)
+    figure.suptitle(f"Load steps into 1 nF ({NOTE})", fontsize=10)
+    save(figure, "load_steps.png")
+
+
+def scenario(folder):
+    times, vcore = wave(folder, "scenario")
+    figure, axes = plt.subplots(figsize=(8, 3))
+    axes.plot([t * 1e6 for t in times], vcore, linewidth=0.8)
+    axes.set_ylim(1.0, 1.35)
+    for at, label in ((450, "50 uA"), (550, "range up"), (620, "3 mA"), (700, "0.1 mA"), (760, "3 mA"),
+                      (820, "50 uA"), (880, "range down"), (980, "1 uA")):
+        axes.axvline(at, color="0.8", linewidth=0.6)
+        axes.text(at, 1.33, label, fontsize=7, rotation=90, va="top")
+    axes.set(xlabel="time (us)", ylabel="VCORE (V)", title=f"Scenario with the sequencer at 20 MHz ({NOTE})")
+    save(figure, "scenario.png")
+
+
+def loop_gain(folder):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for run, label in (("typical_cload_4.7e-09_hirange_1_loadfrac_1", "4.7 nF, 3 mA"),
+                       ("typical_cload_1e-10_hirange_1_loadfrac_1", "100 pF, 3 mA"),
+                       ("typical_cload_1e-10_hirange_0_loadfrac_0", "100 pF, low range, no load")):
+        freq, tv, ti = measure.read_loop(os.path.join(folder, "spec", "stability", run, "loop_fast.dat"))
+        gain = [measure.loop_gain(v, i) for v, i in zip(tv, ti)]
+        magnitude.semilogx(freq, [20 * math.log10(abs(g)) for g in gain], label=label)
+        phase.semilogx(freq, measure.unwrapped_phase(gain), label=label)
+    magnitude.axhline(0, color="0.6", linewidth=0.6)
+    magnitude.set(ylabel="|T| (dB)", title=f"Fast-loop return ratio ({NOTE})", ylim=(-40, 70))
+    phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
+    magnitude.legend(fontsize=7)
+    save(figure, "fast_loop.png")
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else "build/signoff/gyrail"
+    startup(folder)
+    steps(folder)
+    scenario(folder)
+    loop_gain(folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

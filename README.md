@@ -1,0 +1,161 @@
+# gyrail
+
+gyrail is a fully integrated low-dropout regulator hard macro in IHP SG13G2. It
+supplies the 1.2 V core of a battery-powered sensor chip from 2.0 to 3.3 V, from
+-40 to 85 C, with 1 nF of on-chip cap_cmim decoupling and no external capacitor.
+It is Ivanov's any-load-stable regulator built around a cascoded flipped voltage
+follower (FVF), with two drive ranges: a low range for sleep loads up to 50 uA
+and a high range for active loads up to 3 mA. A small sequencer changes the range
+in a safe order when the core asks for it. Every analog device is sg13_hv,
+because every block hangs from the battery.
+
+This first cut is schematic only: hand-written SPICE cells, plain ngspice
+benches and the sequencer in SystemVerilog, co-simulated in ngspice. Nothing is
+drawn yet, and the real-number model, the sequencer's own bench and its flow are
+still to come (see signoff/pending).
+
+## How it works
+
+```
+VREF(+) -- EA -- VAMP --+-- gate of MCG1 (source VSNS) -- F -- MCG2 -- D
+VFB(-) --'              '-- gate of MSINK                 |            | MPI diode
+   ^                                         MCM1 sink IF +   MPM (x3) |
+divider <-- VCORE <-- MPS or MPLG <-- PG_S or PG_L <-- MND_S or MND_L <-- MNI diode
+                       MPD diode (1:N) with RG across it
+```
+
+The fast loop holds VCORE one source-gate voltage of MCG1 above VAMP. When VCORE
+dips, MCG1 carries less of the fixed sink current IF, so more of it (I2) flows
+through the fold cascode MCG2. The PMOS mirror MPI/MPM hands 3·I2 to the NMOS
+diode MNI, and the common-source driver of the segment in use pulls its pass gate
+down. The gate load is a diode that the pass segment mirrors 1:N, with an rhigh
+resistor RG across it that sets the gate pole at no load. The slow loop is a
+folded-cascode amplifier that moves VAMP until the divided VCORE equals the
+0.6 V reference, so DC accuracy does not depend on the fast loop's gain.
+
+The two ranges differ in bias and segment:
+
+| | low range | high range |
+|---|---|---|
+| loads | up to 50 uA | up to 3 mA |
+| FVF sink IF | 1 uA | 16 uA |
+| MCG1 and MSINK | unit | unit + 15-unit bank |
+| pass segment | MPS, 10/0.5 um, N = 20 | MPLG, 216/0.4 um, N = 40 |
+| driver | MND_S, 2 x MNI | MND_L, 4.5 x MNI |
+| RG | 1.4 Mohm | 25 kohm |
+
+The bank and the sink leg switch together, so MCG1's current density and VSG
+change little with the range. The sequencer raises the bias, waits 10 us,
+enables the large segment's driver (which ramps in through a slow gate), waits
+5 us, then turns the small segment's driver off and raises RANGE_ACK. The
+descent lowers RANGE_ACK and SEGS_OFF first, then SEGL_EN after 5 us and the bias
+after 10 us more. The waits are 200, 100 and 200 cycles of a 20 MHz clock.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VIN | supply | | battery, 2.0 to 3.3 V |
+| VSS | supply | | ground |
+| VCORE | output | | regulated 1.2 V |
+| VSNS | input | | sense, tied to VCORE at the load |
+| VREF | input | | 0.6 V reference |
+| IBIAS | input | | 100 nA bias current in |
+| EN | input | VIN | enable |
+| BIAS_HI, SEGL_EN, SEGS_OFF | input | VCORE | range controls, from the sequencer |
+
+The macro adds the sequencer (rtl/gyrail_seq.sv, on VCORE) and exposes
+RANGE_REQ, CLK, RST_N and RANGE_ACK in place of the three range controls.
+
+## Results
+
+Every figure below comes from the schematic (hand-written cells, no layout
+extracted yet), in the run `signoff run signoff/gyrail.toml` of 2026-12-24 on
+8 cores, whose verdict was SIGNOFF FAIL before the pending list was written and
+is SIGNOFF OPEN with it. "typical" is the typical corner (its sweeps, where the
+row has them), "worst" is the worst over the three corners, their sweeps and,
+for the mismatch rows, 30 fixed-seed samples. The tables were printed by
+`scripts/results.py` from that run's report.
+
+| row | limit | typical | worst | where | status |
+|---|---|---|---|---|---|
+| function_typical | >= 1.14 and <= 1.26 V | 1.2 V | 1.20004 V | typical | met |
+| function_corners | <= 60 mV | 22.28 mV | 25.2943 mV | fast_hot | met |
+| startup_wake | <= 500 us | 153.7 us | 183.338 us | fast_hot | met |
+| vcore_min | >= 1.14 V | 1.2 to 1.2 V | 1.20001 V | fast_hot vdd=2.0 | met |
+| vcore_max | <= 1.26 V | 1.2 to 1.201 V | 1.20139 V | fast_hot vdd=3.3 | met |
+| vcore_min_mismatch | >= 1.14 V |  | 1.19138 V | typical vdd=2.0 sample 8 | met |
+| vcore_max_mismatch | <= 1.26 V |  | 1.21776 V | typical vdd=3.3 sample 28 | met |
+| iq_low | <= 4 uA | 2.965 uA | 2.96464 uA | typical | met |
+| iq_high | <= 60 uA | 46.61 uA | 46.6058 uA | typical | met |
+| undershoot_high | <= 150 mV | 48.34 mV | 58.4348 mV | slow_cold | met |
+| undershoot_low | <= 75 mV | 37.13 mV | 45.7352 mV | fast_hot | met |
+| pm_fast | >= 45 deg | -24.96 to 89.42 deg | -24.9642 deg | typical cload=1e-10 hirange=1 loadfrac=0 | missed |
+| pm_slow | >= 45 deg | 84.68 to 89.27 deg | 82.3407 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=1 | met |
+| range_change | <= 60 mV | 59.61 mV | 62.9438 mV | fast_hot | missed |
+| model_agreement | <= 25 | | | | not built yet |
+| seq_bench | <= 0 | | | | not built yet |
+| seq_reset | <= 0 | | | | not built yet |
+| flow_route | <= 0 | | | | not built yet |
+| flow_setup | >= 0 | | | | not built yet |
+| flow_hold | >= 0 | | | | not built yet |
+| vsg_step | <= 20 mV | 49.9 mV | 57.492 mV | slow_cold | missed |
+| pm_fast_midload | >= 45 deg | -46.94 to 88.52 deg | -46.9393 deg | typical cload=1e-10 hirange=1 loadfrac=0.03 | missed |
+| pm_slow_midload | >= 45 deg | 86.04 to 89.27 deg | 84.6534 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=0.3 | met |
+| pm_fast_handover | >= 45 deg | -44.08 to 96.68 deg | -44.0828 deg | typical cload=1e-10 handover=2 loadfrac=1 | missed |
+| pm_slow_handover | >= 45 deg | 85.82 to 89.27 deg | 85.0393 deg | slow_cold cload=4.7e-09 handover=1 loadfrac=1 | met |
+
+The fast loop misses its 45 degrees only with 100 pF on VCORE: every case with
+4.7 nF passes, and the 1 nF the product uses sits between them. The range change
+misses by 3 mV at fast_hot. Both are on the pending list with their causes, as
+are the rows and parts that are not built yet. The stretch rows are printed and
+gate nothing: supply rejection at 10 kHz is 29 to 34 dB against 40, and the
+low-range quiescent current is 2.8 to 3.2 uA against 1.5.
+
+Each bench's time in that run, as the wall time of each ngspice run on its own
+core (from the run folders' file times):
+
+| bench | runs | longest run, s | all runs, s |
+|---|---|---|---|
+| dc_accuracy | 69 | 60 | 1369 |
+| iq | 3 | 18 | 47 |
+| psrr | 3 | 4 | 10 |
+| range_change | 3 | 72 | 183 |
+| scenario | 3 | 97 | 275 |
+| stability | 84 | 18 | 787 |
+| startup | 3 | 51 | 118 |
+| undershoot_high | 3 | 30 | 68 |
+| undershoot_low | 3 | 16 | 46 |
+
+The whole run took 6.6 minutes on 8 cores and 49 minutes of CPU.
+
+## Use
+
+`make` builds the sequencer for co-simulation and runs the start-up and scenario
+benches at the typical corner, printing their figures. `make test` is what CI
+runs: the measurement tests, then `signoff run` on every configuration in
+signoff/, then the pending list. `make bench BENCH=iq CORNER=slow_cold` runs one
+bench at one corner (AT="cload=1e-10" sets a swept parameter), and `make block
+BLOCK=ea` runs a block's own bench. Every target stops with a message on an
+unknown bench, block or corner, or when PDK_ROOT is unset.
+
+The project needs these tools of the chip machine image: `signoff`, the sign-off
+command (`signoff help`), ngspice 45 with XSPICE d_cosim for Icarus, Icarus
+Verilog 13 and the IHP SG13G2 kit under PDK_ROOT. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. CI accepts `SIGNOFF OPEN`, which
+means that everything that failed is on the pending list.
+
+The sequencer runs in ngspice through XSPICE d_cosim with Icarus, and its 20 MHz
+clock is made in the digital domain (d_osc with 1 ns edges) because it reaches
+only the sequencer's flops.
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the analog top gyrail.spice |
+| rtl/ | the range sequencer |
+| benches/ | ngspice decks, the supply harness, the d_cosim wrapper and measure.py, which turns waveforms into figures |
+| benches/blocks/ | each block's own bench |
+| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | known-answer tests of measure.py, and the planted faults |
+| scripts/ | run_deck.sh (one deck at one corner, outside signoff) and results.py (the tables above) |
+| doc/ | the design review table and the design failures met so far |
