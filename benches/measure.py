@@ -17,25 +17,30 @@ class MeasureError(Exception):
 
 # reading wrdata files
 
-def read_columns(path, count):
-    """Rows of `count` numbers from a wrdata file (scale and value pairs kept as written)."""
+def text_rows(path):
+    """(line number, words) of each line that is neither blank nor a # comment."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
-    rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
-            if not words:
-                continue
-            if len(words) != count:
-                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {count}")
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number")
-            if any(math.isnan(value) or math.isinf(value) for value in values):
-                raise MeasureError(f"{path}:{number}: nan or inf")
-            rows.append(values)
+            if words and not words[0].startswith("#"):
+                yield number, words
+
+
+def read_columns(path, count):
+    """Rows of `count` numbers from a wrdata file (scale and value pairs kept as written)."""
+    rows = []
+    for number, words in text_rows(path):
+        if len(words) != count:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {count}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise MeasureError(f"{path}:{number}: nan or inf")
+        rows.append(values)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     return rows
@@ -217,24 +222,18 @@ def bench_iq(folder, params):
 
 def read_cases(path):
     """Rows of `case value value ...` that a deck echoed, keyed by case."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
     cases = {}
     width = None
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words or words[0].startswith("#"):
-                continue
-            try:
-                values = [float(word) for word in words[1:]]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number")
-            if width is None:
-                width = len(values)
-            if not values or len(values) != width or any(math.isnan(v) for v in values):
-                raise MeasureError(f"{path}:{number}: garbled row")
-            cases[words[0]] = values
+    for number, words in text_rows(path):
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+        if width is None:
+            width = len(values)
+        if not values or len(values) != width or any(math.isnan(v) for v in values):
+            raise MeasureError(f"{path}:{number}: garbled row")
+        cases[words[0]] = values
     if not cases:
         raise MeasureError(f"{path}: no cases")
     return cases
@@ -282,23 +281,17 @@ def bench_range_change(folder, params):
 
 def read_windows(path):
     """(start, stop) pairs from `settle START STOP` lines."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
     windows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                if words[0] != "settle" or len(words) != 3:
-                    raise ValueError
-                start, stop = float(words[1]), float(words[2])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: garbled window")
-            if stop <= start:
-                raise MeasureError(f"{path}:{number}: empty window")
-            windows.append((start, stop))
+    for number, words in text_rows(path):
+        try:
+            if words[0] != "settle" or len(words) != 3:
+                raise ValueError
+            start, stop = float(words[1]), float(words[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: garbled window")
+        if stop <= start:
+            raise MeasureError(f"{path}:{number}: empty window")
+        windows.append((start, stop))
     if not windows:
         raise MeasureError(f"{path}: no windows")
     return windows
@@ -316,17 +309,17 @@ BENCHES = {"scenario": bench_scenario, "range_change": bench_range_change, "stab
 
 
 def read_params(folder):
-    """`name value` pairs the deck wrote to params.txt."""
+    """`name value` pairs the deck wrote to params.txt, if it wrote one."""
     path = os.path.join(folder, "params.txt")
     params = {}
     if os.path.isfile(path):
-        with open(path) as handle:
-            for line in handle:
-                words = line.split()
-                if len(words) == 2:
-                    params[words[0]] = float(words[1])
-                elif words:
-                    raise MeasureError(f"{path}: garbled line {line.strip()!r}")
+        for number, words in text_rows(path):
+            try:
+                if len(words) != 2:
+                    raise ValueError
+                params[words[0]] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: garbled line")
     return params
 
 
