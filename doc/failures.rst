@@ -109,3 +109,10 @@ when the bias changes; gyrail_gdrv gained the HI_H port for it. The descent now
 deviates 40 to 44 mV at every corner. The wider NI node costs fast-loop margin
 at 100 pF (about 10 to 20 degrees in the high range), which is already failing
 and listed.
+
+A further attempt switched the sink leg at its cascode's gate, with a switched
+copy of VBNC made in the bias block, so that the bottom device's source stays
+on VSS. The climb improved to 51 to 57 mV, but the leg's cascode gate then fell
+through a weak pull-down while the MCG1 bank left at once, and the descent dipped
+67 to 73 mV when BIAS_HI fell (range_change, schematic, all three corners). It
+was not kept; the worst corner stays at 63 mV.

@@ -39,9 +39,9 @@ The two ranges differ in bias and segment:
 |---|---|---|
 | loads | up to 50 uA | up to 3 mA |
 | FVF sink IF | 1 uA | 16 uA |
-| MCG1 and MSINK | unit | unit + 15-unit bank |
+| MCG1, MSINK and MNI | unit | unit + 15-unit bank |
 | pass segment | MPS, 10/0.5 um, N = 20 | MPLG, 216/0.4 um, N = 40 |
-| driver | MND_S, 2 x MNI | MND_L, 4.5 x MNI |
+| driver | MND_S, twice the MNI unit | MND_L, 4.5 times the 16-unit MNI |
 | RG | 1.4 Mohm | 25 kohm |
 
 The bank and the sink leg switch together, so MCG1's current density and VSG
@@ -158,4 +158,4 @@ only the sequencer's flops.
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | known-answer tests of measure.py, and the planted faults |
 | scripts/ | run_deck.sh (one deck at one corner, outside signoff) and results.py (the tables above) |
-| doc/ | the design review table and the design failures met so far |
+| doc/ | the datasheet and its plots, the design review table, and the design failures met so far |
