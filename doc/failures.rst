@@ -116,3 +116,13 @@ on VSS. The climb improved to 51 to 57 mV, but the leg's cascode gate then fell
 through a weak pull-down while the MCG1 bank left at once, and the descent dipped
 67 to 73 mV when BIAS_HI fell (range_change, schematic, all three corners). It
 was not kept; the worst corner stays at 63 mV.
+
+Switching the leg at F again, now that the bank is switched at its sources,
+improved the climb in the same way but dipped 67 to 74 mV on the descent: with
+the leg stopped at its top, its bottom device falls into triode and draws gate
+charge from VBN, which sets the unit's IF that is still running. Feeding the
+leg's gate from VBN through about 1 Mohm of rhigh kept that charge off VBN and
+gave 57 mV at typical, but 65 to 66 mV at slow_cold and fast_hot. Neither was
+kept. Each edge of the change moves the bottom device's terminals in one of
+these schemes; steering the leg's current elsewhere while it is off would keep
+them still, at 15 uA of low-range current, which the 4 uA row does not allow.
