@@ -17,7 +17,7 @@ rsof sofs SEGS_OFF 1k
 
 xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
 save vsup#branch v(VCORE)

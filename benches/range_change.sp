@@ -18,7 +18,7 @@ xseq VCORE 0 rst_n req BIAS_HI SEGL_EN SEGS_OFF ACK gyrail_seq_cosim
 iload VCORE 0 50u
 xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
 save v(VCORE) v(BIAS_HI) v(SEGS_OFF)

@@ -16,7 +16,7 @@ rsof SEGS_OFF 0 1k
 * 1 nF decoupling
 xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
 save v(VCORE)

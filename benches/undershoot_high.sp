@@ -17,7 +17,7 @@ vsof SEGS_OFF 0 1.2
 iload VCORE 0 pwl(0 0.1m 20u 0.1m 20.1u 3m)
 xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
 save v(VCORE)

@@ -11,11 +11,15 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 
+# the sign-off corners, and the crossings run once outside CI
 case $corner in
-  typical)   mos=tt; res=typ; temp=27;  vdd=3.0 ;;
-  slow_cold) mos=ss; res=wcs; temp=-40; vdd=2.0 ;;
-  fast_hot)  mos=ff; res=bcs; temp=85;  vdd=3.3 ;;
-  *) echo "run_deck: unknown corner '$corner' (typical, slow_cold, fast_hot)" >&2; exit 2 ;;
+  typical)          mos=tt; res=typ; temp=27;  vdd=3.0 ;;
+  slow_cold)        mos=ss; res=wcs; temp=-40; vdd=2.0 ;;
+  fast_hot)         mos=ff; res=bcs; temp=85;  vdd=3.3 ;;
+  fast_hot_low)     mos=ff; res=bcs; temp=85;  vdd=2.0 ;;
+  slow_cold_fastrc) mos=ss; res=bcs; temp=-40; vdd=2.0 ;;
+  fast_hot_slowrc)  mos=ff; res=wcs; temp=85;  vdd=2.0 ;;
+  *) echo "run_deck: unknown corner '$corner' (typical, slow_cold, fast_hot, fast_hot_low, slow_cold_fastrc, fast_hot_slowrc)" >&2; exit 2 ;;
 esac
 
 name=$(basename "$deck" .sp)
