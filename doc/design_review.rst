@@ -142,3 +142,35 @@ Second review
      - Project rows ``pm_fast_handover`` and ``pm_slow_handover`` at zero and
        50 uA, 100 pF and 4.7 nF.
      - ``stability`` with ``handover`` 1 and 2; misses are on the pending list.
+
+Changes to the plan since the review
+------------------------------------
+
+These changes were made while building the first cut. They have not yet been
+through a review by people who had no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Change
+     - Reason
+     - Covering run
+   * - The MCG1 bank, MSINK bank and sink leg are 15 units (IF 1 and 16 uA);
+       the large driver is 4.5 times a 16-unit MNI.
+     - More I2 at the fold for the fold and mirror poles, with the full-load
+       drive kept at 216 uA.
+     - ``stability``, ``dc_accuracy``, ``iq``
+   * - gyrail_gdrv gains the port HI_H, which switches a 15-unit bank of the
+       driver's input diode MNI.
+     - The small segment's drive no longer scales with the bias in the
+       hand-over states (doc/failures.rst).
+     - ``range_change``, ``pm_fast_handover``
+   * - The large segment is 216/0.4 um, and MPI, MPM, MCG2 and the drivers are
+       wider.
+     - 3.6 mA at 0.74 V of drop at fast_hot and 2.0 V.
+     - ``dc_accuracy`` at both supply ends
+   * - The sequencer's clock in the benches is digital (d_osc, 20 MHz, 1 ns
+       edges).
+     - An analog clock cost five times the CPU time for the same flop events.
+     - ``range_change``, ``scenario``

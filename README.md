@@ -71,28 +71,29 @@ RANGE_REQ, CLK, RST_N and RANGE_ACK in place of the three range controls.
 
 Every figure below comes from the schematic (hand-written cells, no layout
 extracted yet), in the run `signoff run signoff/gyrail.toml` of 2026-12-24 on
-8 cores, whose verdict was SIGNOFF FAIL before the pending list was written and
-is SIGNOFF OPEN with it. "typical" is the typical corner (its sweeps, where the
-row has them), "worst" is the worst over the three corners, their sweeps and,
-for the mismatch rows, 30 fixed-seed samples. The tables were printed by
-`scripts/results.py` from that run's report.
+8 cores, whose verdict was SIGNOFF OPEN: every failure is on the pending list.
+"typical" is the typical corner (its sweeps, where the row has them), "worst" is
+the worst over the three corners, their sweeps and, for the mismatch rows, 30
+fixed-seed samples. The last two rows and the rows from vsg_step on are the
+project's own. The tables were printed by `scripts/results.py` from that run's
+report.
 
 | row | limit | typical | worst | where | status |
 |---|---|---|---|---|---|
 | function_typical | >= 1.14 and <= 1.26 V | 1.2 V | 1.20004 V | typical | met |
 | function_corners | <= 60 mV | 22.28 mV | 25.2943 mV | fast_hot | met |
-| startup_wake | <= 500 us | 153.7 us | 183.338 us | fast_hot | met |
+| startup_wake | <= 500 us | 153.6 us | 183.364 us | fast_hot | met |
 | vcore_min | >= 1.14 V | 1.2 to 1.2 V | 1.20001 V | fast_hot vdd=2.0 | met |
 | vcore_max | <= 1.26 V | 1.2 to 1.201 V | 1.20139 V | fast_hot vdd=3.3 | met |
 | vcore_min_mismatch | >= 1.14 V |  | 1.19138 V | typical vdd=2.0 sample 8 | met |
 | vcore_max_mismatch | <= 1.26 V |  | 1.21776 V | typical vdd=3.3 sample 28 | met |
 | iq_low | <= 4 uA | 2.965 uA | 2.96464 uA | typical | met |
 | iq_high | <= 60 uA | 46.61 uA | 46.6058 uA | typical | met |
-| undershoot_high | <= 150 mV | 48.34 mV | 58.4348 mV | slow_cold | met |
-| undershoot_low | <= 75 mV | 37.13 mV | 45.7352 mV | fast_hot | met |
+| undershoot_high | <= 150 mV | 48.35 mV | 58.4273 mV | slow_cold | met |
+| undershoot_low | <= 75 mV | 37.13 mV | 45.7354 mV | fast_hot | met |
 | pm_fast | >= 45 deg | -24.96 to 89.42 deg | -24.9642 deg | typical cload=1e-10 hirange=1 loadfrac=0 | missed |
 | pm_slow | >= 45 deg | 84.68 to 89.27 deg | 82.3407 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=1 | met |
-| range_change | <= 60 mV | 59.61 mV | 62.9438 mV | fast_hot | missed |
+| range_change | <= 60 mV | 59.61 mV | 62.9408 mV | fast_hot | missed |
 | model_agreement | <= 25 | | | | not built yet |
 | seq_bench | <= 0 | | | | not built yet |
 | seq_reset | <= 0 | | | | not built yet |
@@ -104,6 +105,8 @@ for the mismatch rows, 30 fixed-seed samples. The tables were printed by
 | pm_slow_midload | >= 45 deg | 86.04 to 89.27 deg | 84.6534 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=0.3 | met |
 | pm_fast_handover | >= 45 deg | -44.08 to 96.68 deg | -44.0828 deg | typical cload=1e-10 handover=2 loadfrac=1 | missed |
 | pm_slow_handover | >= 45 deg | 85.82 to 89.27 deg | 85.0393 deg | slow_cold cload=4.7e-09 handover=1 loadfrac=1 | met |
+| startup_wake_low_supply | <= 500 us | 161.4 us | 194.064 us | fast_hot vdd=2.0 | met |
+| undershoot_low_low_supply | <= 75 mV | 56.97 mV | 73.0595 mV | fast_hot vdd=2.0 | met |
 
 The fast loop misses its 45 degrees only with 100 pF on VCORE: every case with
 4.7 nF passes, and the 1 nF the product uses sits between them. The range change
@@ -117,17 +120,17 @@ core (from the run folders' file times):
 
 | bench | runs | longest run, s | all runs, s |
 |---|---|---|---|
-| dc_accuracy | 69 | 60 | 1369 |
-| iq | 3 | 18 | 47 |
-| psrr | 3 | 4 | 10 |
-| range_change | 3 | 72 | 183 |
-| scenario | 3 | 97 | 275 |
-| stability | 84 | 18 | 787 |
-| startup | 3 | 51 | 118 |
-| undershoot_high | 3 | 30 | 68 |
-| undershoot_low | 3 | 16 | 46 |
+| dc_accuracy | 69 | 67 | 1351 |
+| iq | 3 | 15 | 38 |
+| psrr | 3 | 4 | 8 |
+| range_change | 3 | 64 | 187 |
+| scenario | 3 | 108 | 296 |
+| stability | 84 | 15 | 662 |
+| startup | 6 | 42 | 155 |
+| undershoot_high | 3 | 24 | 61 |
+| undershoot_low | 6 | 18 | 71 |
 
-The whole run took 6.6 minutes on 8 cores and 49 minutes of CPU.
+The whole run took 6.6 minutes on 8 cores and 48 minutes of CPU.
 
 ## Use
 
@@ -158,4 +161,4 @@ only the sequencer's flops.
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | known-answer tests of measure.py, and the planted faults |
 | scripts/ | run_deck.sh (one deck at one corner, outside signoff) and results.py (the tables above) |
-| doc/ | the datasheet and its plots, the design review table, and the design failures met so far |
+| doc/ | the datasheet and its plots, the design review table, the design failures met so far, and the crossing runs |
