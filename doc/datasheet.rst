@@ -26,8 +26,8 @@ Ranges
      - 2.96 uA
      - 46.6 uA
    * - undershoot into 1 nF, worst corner
-     - 45.7 mV (1 to 50 uA in 1 us)
-     - 58.4 mV (0.1 to 3 mA in 100 ns)
+     - 73.1 mV (1 to 50 uA in 1 us; ff, 85 C, 2.0 V)
+     - 58.4 mV (0.1 to 3 mA in 100 ns; slow_cold)
    * - settled VCORE, every corner and supply, 0 and full load
      - 1.2000 to 1.2014 V
      - 1.2000 to 1.2014 V
@@ -39,7 +39,7 @@ Start-up and range change
 -------------------------
 
 VCORE reaches 1.14 V and stays inside 1.14 to 1.26 V 154 us after EN at typical,
-118 to 183 us over the corners. EN is a VIN-domain input. The range inputs are
+118 to 194 us over the corners and both supply ends. EN is a VIN-domain input. The range inputs are
 held low by the level shifters while VCORE is absent, so the regulator always
 starts in the low range.
 
