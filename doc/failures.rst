@@ -45,9 +45,21 @@ margin is 12 to 24 degrees at 100 pF, and 78 to 87 degrees at 1 nF and 4.7 nF
 tenfold from 1 nF to 100 pF while the poles at F, D, MNI and the gate do not
 move, and in the low range at no load the fold and mirror poles sit at
 sub-microamp currents. This is not fixed yet and is on the pending list with
-its figures. The next step is to size the fold and mirror currents so their
-poles clear Gm/100 pF by three or more, and to degenerate MCG1 so Gm at full
-load falls near the 20 to 30 mS the undershoot rows need.
+its figures.
+
+Three attempts are recorded. Narrower sink cascodes and a shorter mirror
+(fewer fF at F and D) gained a few degrees. A 16-unit bank with m·k = 13.5, so
+that I2 is twice as large for the same drive, gained 20 to 25 degrees in the
+high range (from -52 to -28 degrees at 3% load, typical). A grid over N (40, 20,
+10), m and RG showed that smaller N and m help most (22 to 76 degrees in the high
+range at N = 10), but N = 10 cannot hold 3 mA with 216 uA of drive, and more
+drive costs IF beyond the 60 uA budget. Degenerating each MCG1 unit with about
+77 kohm of rhigh (bulk at the source) raised the low range at 100 pF by 15 to 28
+degrees (22 degrees at no load, typical), but left the high range negative and
+lowered VAMP to 0.165 V at slow_cold, where the amplifier's output floor is about
+0.17 V; it was not kept. The next step is to make room for degeneration at VAMP
+(a lower amplifier output floor or a level shift into MCG1's gate) and to give
+the high range fewer, faster internal nodes.
 
 Sequencer clock cost
 --------------------
