@@ -271,12 +271,13 @@ def bench_psrr(folder, params):
 def bench_range_change(folder, params):
     """Largest VCORE excursion from its settled level, from the request up to the end."""
     times, vcore = read_wave(os.path.join(folder, "vcore.dat"))
-    up = params["t_up"]
+    up, down = params["t_up"], params["t_down"]
     level = settled_level(times, vcore, up - 5e-6, up)
-    figure("vcore_dev_mv", 1e3 * deviation(times, vcore, up, params["t_end"], level))
-    down = params["t_down"]
-    figure("vcore_dev_up_mv", 1e3 * deviation(times, vcore, up, down, level))
-    figure("vcore_dev_down_mv", 1e3 * deviation(times, vcore, down, params["t_end"], level))
+    climb = deviation(times, vcore, up, down, level)
+    descent = deviation(times, vcore, down, params["t_end"], level)
+    figure("vcore_dev_mv", 1e3 * max(climb, descent))
+    figure("vcore_dev_up_mv", 1e3 * climb)
+    figure("vcore_dev_down_mv", 1e3 * descent)
 
 
 def read_windows(path):
@@ -304,8 +305,9 @@ def bench_scenario(folder, params):
     figure("vcore_error_mv", 1e3 * worst_error(times, vcore, windows, 1.2))
 
 
-BENCHES = {"scenario": bench_scenario, "range_change": bench_range_change, "stability": bench_stability, "startup": bench_startup, "undershoot": bench_step,
-           "iq": bench_iq, "dc": bench_dc, "psrr": bench_psrr}
+BENCHES = {"startup": bench_startup, "scenario": bench_scenario, "dc": bench_dc, "iq": bench_iq,
+           "undershoot": bench_step, "stability": bench_stability, "range_change": bench_range_change,
+           "psrr": bench_psrr}
 
 
 def read_params(folder):
