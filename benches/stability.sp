@@ -29,14 +29,7 @@ xwhi HI_H 0 cparasitic c=30f
 .nodeset v(xls.segl_a)={vdd*(1-max(hirange,handover>1.5?1:0))} v(xls.segl_b)={vdd*max(hirange,handover>1.5?1:0)}
 .nodeset v(xls.soff_a)={vdd*(1-hirange)} v(xls.soff_b)={vdd*hirange}
 
-* supplies and references
-vsup vbat 0 {vdd}
-rsup vbat VIN 0.5
-vrefs vrefs 0 {vref}
-rref vrefs VREF 10k
-cref VREF 0 1p
-iref VIN IBIAS {ibias}
-rref_out VIN IBIAS 1g
+.include benches/supplies.inc
 
 * fast-loop break: VCORE side SX, sense side VSNS
 rsns VCORE SX 1
@@ -59,7 +52,7 @@ rsof sofs SEGS_OFF 1k
 iload VCORE 0 {loadfrac*(hirange > 0.5 ? 3m : 50u)}
 xcl VCORE 0 cap_cmim w={sqrt(cload/1.5e-15)*1u} l={sqrt(cload/1.5e-15)*1u}
 
-.option reltol=1e-4 gmin=1e-15
+.option reltol=1e-4
 .control
 set num_threads=1
 
