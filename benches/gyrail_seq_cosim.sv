@@ -20,7 +20,8 @@ module gyrail_seq_cosim (
         .bias_hi   (d_out[0]),
         .segl_en   (d_out[1]),
         .segs_off  (d_out[2]),
-        .range_ack (d_out[3])
+        .range_ack (d_out[3]),
+        .range_busy()
     );
 
 endmodule

@@ -7,6 +7,9 @@
 // and every step starts a wait of a fixed number of clock cycles that always
 // runs to its end before the synchronised request is looked at again, so a
 // request that flips mid-sequence walks back from wherever the outputs are.
+// RANGE_BUSY tells the core when it may stop the clock: it is high while a wait
+// runs or while the outputs differ from the raw request, its first flop or the
+// synchronised request, so a request still in the synchroniser reads as busy.
 
 `timescale 1ns / 1ps
 
@@ -21,7 +24,8 @@ module gyrail_seq #(
     output logic bias_hi,
     output logic segl_en,
     output logic segs_off,
-    output logic range_ack
+    output logic range_ack,
+    output logic range_busy
 );
 
     localparam int unsigned LONGEST =
@@ -111,6 +115,18 @@ module gyrail_seq #(
             else if (count != '0)
                 count <= count - 1'b1;
         end
+    end
+
+    // Busy flag
+    // Combinational from range_req on purpose: a core that samples RANGE_BUSY on
+    // the edge after it changed RANGE_REQ must already see it high.
+    logic settled;
+
+    always_comb begin
+        settled = (bias_hi == range_ack) && (segl_en == range_ack) && (segs_off == range_ack)
+                  && (range_req == range_ack) && (req_meta == range_ack)
+                  && (req_sync == range_ack);
+        range_busy = (count != '0) || !settled;
     end
 
 endmodule
