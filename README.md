@@ -88,8 +88,22 @@ more. The waits are 200, 100 and 200 cycles of CLK (1 to 20 MHz).
 | BIAS_HI, SEGL_EN, SEGS_OFF | input | VCORE | range controls, from the sequencer |
 | VFBE, VFBD | | | the amplifier's input and the divider's output, joined at the macro's edge; the stability bench breaks the slow loop between them |
 
-The macro adds the sequencer (rtl/gyrail_seq.sv, on VCORE) and exposes
-RANGE_REQ, CLK, RST_N and RANGE_ACK in place of the three range controls.
+The macro adds the sequencer (rtl/gyrail_seq.sv, on VCORE) and exposes its
+pins in place of the three range controls:
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| CLK | input | VCORE | 1 to 20 MHz; the waits are 200, 100 and 200 cycles, 10, 5 and 10 us at 20 MHz |
+| RST_N | input | VCORE | asynchronous reset, low range |
+| RANGE_REQ | input | VCORE | 1 asks for the high range; synchronised in two flops |
+| RANGE_ACK | output | VCORE | high once the large segment alone drives VCORE; falls first on a descent |
+| RANGE_BUSY | output | VCORE | high while a wait runs or the outputs differ from RANGE_REQ, its first flop or the synchronised request |
+
+The core may stop CLK only while RANGE_BUSY is low. RANGE_ACK is no substitute:
+the descent still has 300 cycles to run after RANGE_ACK falls, and a core that
+stopped CLK there would leave the high range's bias and large driver on in
+sleep. RANGE_BUSY is combinational from RANGE_REQ, so it is already high on the
+first edge after the core changes its request.
 
 ## Results
 
