@@ -35,6 +35,16 @@ block: rtl check-env
 	@case " $(BLOCKS) " in *" $(BLOCK) "*) ;; *) echo "unknown block bench '$(BLOCK)'; one of: $(BLOCKS)" >&2; exit 2 ;; esac
 	scripts/run_deck.sh benches/blocks/$(BLOCK).sp $(or $(CORNER),typical)
 
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow: check-env
+	bash scripts/seq_flow.sh build/flow
+
+# the sequencer's own bench in Icarus, RTL and routed netlist (runs the flow)
+.PHONY: seq-bench
+seq-bench: check-env
+	bash scripts/seq_bench.sh build/seq_bench
+
 # drawn blocks, one GDS each in build/layout
 LAYOUT_CELLS := gyrail_sink gyrail_fvf gyrail_ea gyrail_bias gyrail_gdrv
 .PHONY: layout layout-plots rules

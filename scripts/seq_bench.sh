@@ -43,7 +43,8 @@ bash "$root/scripts/seq_flow.sh" "$out/flow" > "$out/flow.log" 2>&1 || {
     tail -n 20 "$out/flow.log" >&2; echo "seq_bench: the flow failed" >&2; exit 1; }
 netlist=$(sed -n 's/^# routed netlist: //p' "$out/flow.log" | tail -n 1)
 [ -s "$netlist" ] || { echo "seq_bench: no routed netlist in $out/flow.log" >&2; exit 1; }
-run_bench routed "$netlist" "$cells/sg13g2_stdcell.v"
+# the routed netlist has no timescale of its own and takes the cell models' one
+run_bench routed "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" "$netlist"
 grep -E '^(FAIL|UNKNOWN)' "$out/routed.log" | head -n 20 || true
 routed_failures=$(figure "$out/routed.log" failures)
 routed_unknown=$(figure "$out/routed.log" unknown_outputs)
