@@ -118,16 +118,20 @@ Second review
        end of the climb; a request that flips finishes the wait in progress and
        walks back from there.
      - ``benches/blocks/seq.sp`` checks that RANGE_ACK falls no later than
-       SEGS_OFF and the flip during BIAS_WAIT; the sequencer's own bench
-       (``seq_bench``) is not written yet and is pending.
+       SEGS_OFF under d_cosim. ``seq_bench`` compares every output with a cycle
+       model of the sequence on every clock, with a flip in each of the four
+       waits, on the RTL and on the routed netlist; a copy of the RTL with
+       RANGE_ACK one clock late (tests/cases/seq_ack_late.patch) fails it.
    * - S2
      - The undershoot rows and the model's agreement are set on extracted
        transistors, but no configuration puts the five drawn blocks together.
      - blocks a release
-     - Not built yet: a configuration that runs gyrail with every extracted
-       netlist, holding both undershoot rows and the model's agreement, comes with
-       the layouts.
-     - Listed in signoff/pending (``extracted_top``).
+     - signoff/gyrail.toml names the five drawn blocks' layouts, so every bench
+       of the regulator, the undershoot rows and the model's bench included,
+       simulates their extracted netlists with the schematic pass segments,
+       divider and level shifters.
+     - Every regulator row in the README's results table (view "extracted
+       core").
    * - S3
      - The fast loop's worst margin is near gm(MPD)·RG = 1, at mid load, which
        neither the sizing nor the locked rows cover.
@@ -233,8 +237,11 @@ that the README names.
      - The descent ends 300 edges after RANGE_ACK falls; a core that stops CLK
        then leaves the high range on in sleep.
      - risks iq_low in the product
-     - Not built here: RANGE_BUSY comes with the sequencer's own bench.
-     - ``seq_bench``, pending.
+     - RANGE_BUSY (rtl/gyrail_seq.sv) is high while a wait runs or the outputs
+       differ from the request; RANGE_ACK still falls first.
+     - ``seq_bench`` checks RANGE_BUSY against its definition on every clock and
+       runs two range changes with the clock stopped whenever RANGE_BUSY is low;
+       both finish.
    * - C5
      - Nothing clamped VAMP, so a short on VCORE wound it up and the release
        overshot towards VIN.
@@ -294,8 +301,12 @@ that the README names.
      - RANGE_BUSY against the synchronised request alone reads low for two
        edges.
      - risks iq_low in the product
-     - Not built here (sequencer).
-     - ``seq_bench``, pending.
+     - RANGE_BUSY also compares the outputs with RANGE_REQ and its first flop,
+       and is combinational from RANGE_REQ.
+     - ``seq_bench`` checks RANGE_BUSY straight after every request change and on
+       every clock; the copy with the synchronised request alone
+       (tests/cases/seq_busy_sync_only.patch) fails it, in
+       tests/test_seq_bench.py.
    * - P4
      - The MND_L cascode on VBC leaves MND_L's drain low at fast_hot and
        squeezes the cascode at slow_cold.

@@ -233,3 +233,13 @@ trapezoidal rule failed at typical at the same edge). VIN was the only node
 without capacitance of its own, fed by 0.5 ohm. The supplies now put 100 pF at
 the VIN pin, as a package and pad would, and with it the failing scenario run
 at typical finished with either integration rule (vcore_error 29 mV).
+
+The range change at typical still stops at the same point with the pin
+capacitance in place: ngspice's Icarus shim reports "time reversal
+(4.515e-05->4.514579451e-05)", so the analog solver stepped back 4.2 ns behind
+the clock edge at 45.15 us that Icarus had already run. The shim prints this as
+an error and signoff voids the run. A copy of the project with the d_cosim
+shell's timescale unit raised from 1 ns to 10 ns stopped with the same message
+at the same time, so the shim's tolerance does not follow the module's unit.
+The 1 MHz run of the same bench at typical finishes (54.2 mV). The row stays
+pending with its slow_cold figure, which misses the limit in any case.
