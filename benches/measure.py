@@ -177,6 +177,8 @@ def phase_margin(freq, gain):
 # benches
 
 VFB_TOLERANCE = 3e-3
+SETTLE_SHARE = 0.01
+NOISE_BAND = (10.0, 1e5)
 
 
 def check_regulating(folder, params):
@@ -285,6 +287,8 @@ def bench_psrr(folder, params):
     freq = [row[0] for row in rows]
     gain_db = [20 * math.log10(abs(complex(row[1], row[3]))) for row in rows]
     figure("psrr_10k_db", -interpolate_log(freq, gain_db, 1e4))
+    figure("psrr_1k_db", -interpolate_log(freq, gain_db, 1e3))
+    figure("psrr_100k_db", -interpolate_log(freq, gain_db, 1e5))
 
 
 def bench_range_change(folder, params):
@@ -352,29 +356,261 @@ def bench_ringing(folder, params):
     figure("ring_mv", 1e3 * max(rest, step))
 
 
+def bench_settling(folder, params):
+    """Time from the load edge until VCORE stays within 1% of its final level.
+
+    The final level is the mean of the last 10 us. A run whose level still moves
+    by a tenth of the band between the last two 10 us stretches has not settled
+    inside its window, and fails rather than reading short.
+    """
+    times, vcore = read_wave(os.path.join(folder, "vcore.dat"))
+    end = times[-1]
+    final = settled_level(times, vcore, end - 10e-6, end)
+    earlier = settled_level(times, vcore, end - 20e-6, end - 10e-6)
+    band = SETTLE_SHARE * abs(final)
+    if abs(final - earlier) > band / 10:
+        raise MeasureError(f"VCORE still moves {1e3 * (final - earlier):.2f} mV in the last 10 us; the window is too short")
+    step = params["t_step"]
+    figure("settle_us", 1e6 * settle_time(times, vcore, step, final - band, final + band))
+    figure("settle_final_v", final)
+    figure("settle_undershoot_mv", 1e3 * undershoot(times, vcore, step, after=end - step))
+
+
+def bench_line(folder, params):
+    """Largest VCORE excursion after the supply's rising and falling edges.
+
+    Each edge is measured from the level settled in the 2 us before it, over the
+    time up to the next edge or the end.
+    """
+    times, vcore = read_wave(os.path.join(folder, "vcore.dat"))
+    up, down, end = params["t_up"], params["t_down"], params["t_end"]
+    if not up < down < end <= times[-1] * (1 + 1e-9):
+        raise MeasureError("the edges are out of order or beyond the run")
+    for name, start, stop in (("up", up, down), ("down", down, end)):
+        level = settled_level(times, vcore, start - 2e-6, start)
+        picked = window(times, vcore, start, stop)
+        figure(f"line_{name}_mv", 1e3 * deviation(times, vcore, start, stop, level))
+        figure(f"line_{name}_rise_mv", 1e3 * max(max(picked) - level, 0.0))
+        figure(f"line_{name}_fall_mv", 1e3 * max(level - min(picked), 0.0))
+    shift = settled_level(times, vcore, down - 2e-6, down) - settled_level(times, vcore, up - 2e-6, up)
+    figure("line_shift_mv", 1e3 * shift)
+
+
+def bench_regulation(folder, params):
+    """Load regulation at the corner's supply and line regulation over 2.0 to 3.3 V.
+
+    regulation.txt has `supply hirange vin iload vcore_offset vfb_error` rows,
+    supply 0 standing for the corner's own and vcore_offset being VCORE less
+    1.2 V, with zero and full load in each range. The line figure of each range
+    is the larger in size of its two loads.
+    """
+    rows = read_columns(os.path.join(folder, "regulation.txt"), 6)
+    for supply, hirange, vin, load, vcore, error in rows:
+        if abs(error) > VFB_TOLERANCE:
+            raise MeasureError(f"VFB is {1e3 * error:.2f} mV off VREF at {vin:g} V, {1e6 * load:g} uA")
+    for name, hirange in (("low", 0), ("high", 1)):
+        cases = {}
+        for row in rows:
+            if row[1] == hirange:
+                cases.setdefault(row[0], []).append(row)
+        if sorted(cases) != [0, 2.0, 3.3] or any(len(pair) != 2 for pair in cases.values()):
+            raise MeasureError(f"the {name} range needs two loads at the corner's supply, 2.0 and 3.3 V")
+        for pair in cases.values():
+            pair.sort(key=lambda row: row[3])
+            if pair[0][3] != 0 or pair[1][3] <= 0:
+                raise MeasureError(f"the {name} range needs a zero and a full load")
+        light, full = cases[0]
+        drop = light[4] - full[4]
+        figure(f"load_reg_{name}_mv", 1e3 * drop)
+        figure(f"load_reg_{name}_mv_per_ma", drop / full[3])
+        slopes = []
+        for index, label in ((0, "zero"), (1, "full")):
+            low, high = cases[2.0][index], cases[3.3][index]
+            if high[2] <= low[2]:
+                raise MeasureError(f"in the {name} range VIN at 3.3 V is not above VIN at 2.0 V")
+            slope = 1e3 * (high[4] - low[4]) / (high[2] - low[2])
+            figure(f"line_reg_{name}_{label}_mv_per_v", slope)
+            slopes.append(slope)
+        figure(f"line_reg_{name}_mv_per_v", max(slopes, key=abs))
+
+
+# ngspice noise
+
+def read_raw(path):
+    """Names and points of an ngspice ASCII raw file (`set filetype=ascii`, `write`)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = handle.read().split("\n")
+    header = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        first = lines.index("Variables:") + 1
+        start = lines.index("Values:") + 1
+        names = [lines[first + index].split("\t")[2] for index in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ASCII raw file")
+    if count < 2 or points < 1:
+        raise MeasureError(f"{path}: no data")
+    words = [line.split() for line in lines[start:] if line.strip()]
+    if len(words) != count * points:
+        raise MeasureError(f"{path}: {len(words)} values, expected {count * points}")
+    values = []
+    for index, row in enumerate(words):
+        try:
+            if len(row) != (2 if index % count == 0 else 1):
+                raise ValueError
+            value = float(row[-1])
+        except ValueError:
+            raise MeasureError(f"{path}: garbled value {index}")
+        if math.isnan(value) or math.isinf(value):
+            raise MeasureError(f"{path}: nan or inf")
+        values.append(value)
+    return names, [values[point * count:(point + 1) * count] for point in range(points)]
+
+
+def noise_sources(names, point):
+    """(name, value) of each noise generator of an output noise plot.
+
+    ngspice lists each device's total as well as its generators, whose names are
+    the total's with a suffix after "_"; the totals are left out. The generator
+    list is taken over the device totals because ngspice 45 writes wrong device
+    totals for OSDI devices in the integrated plot.
+    """
+    prefixes = ("onoise_total_", "onoise_")
+    named = [(name, value) for name, value in zip(names, point)
+             if name.startswith(prefixes[1]) and name not in ("onoise_spectrum", "onoise_total")]
+    keys = [name[len(prefixes[0]):] if name.startswith(prefixes[0]) else name[len(prefixes[1]):] for name, _ in named]
+    parents = {key[:index] for key in keys for index, letter in enumerate(key) if letter == "_"}
+    return [(key, value) for key, (_, value) in zip(keys, named) if key not in parents]
+
+
+def output_total(names, point, path):
+    for name in ("onoise_spectrum", "onoise_total"):
+        if name in names:
+            return point[names.index(name)]
+    raise MeasureError(f"{path}: no output noise total")
+
+
+def power_law_integral(freq, density, start, stop):
+    """Integral of a density over [start, stop], each segment taken as a power law."""
+    if freq[0] > start * (1 + 1e-9) or freq[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the spectrum does not cover {start:g} to {stop:g} Hz")
+    total = 0.0
+    for (f0, d0), (f1, d1) in zip(zip(freq, density), zip(freq[1:], density[1:])):
+        lo, hi = max(f0, start), min(f1, stop)
+        if hi <= lo:
+            continue
+        if d0 <= 0 or d1 <= 0:
+            raise MeasureError(f"the density is not positive near {f0:g} Hz")
+        slope = math.log(d1 / d0) / math.log(f1 / f0)
+        at = d0 * (lo / f0) ** slope
+        if abs(slope + 1) < 1e-9:
+            total += at * lo * math.log(hi / lo)
+        else:
+            total += at * lo / (slope + 1) * ((hi / lo) ** (slope + 1) - 1)
+    return total
+
+
+def rhigh_source(key):
+    """The kit's rhigh is an r3_cmc device NR1 in a subcircuit; it is the design's only r3_cmc resistor."""
+    return ".nr1_" in key
+
+
+def bench_noise(folder, params):
+    """Output noise of VCORE from .noise, with checks that make a low reading fail.
+
+    The deck writes the spectrum over 10 Hz to 100 kHz (V^2/Hz), the integrated
+    plot of that sweep (band.raw) and a sweep at a point a decade (spot.raw).
+    """
+    operating = read_params_file(os.path.join(folder, "op.txt"))
+    if abs(operating["vfb"] - operating["vref"]) > VFB_TOLERANCE:
+        raise MeasureError(f"VFB is {1e3 * (operating['vfb'] - operating['vref']):.2f} mV off VREF at the operating point")
+
+    rows = read_columns(os.path.join(folder, "spectrum.dat"), 2)
+    freq = [row[0] for row in rows]
+    density = [row[1] for row in rows]
+    if any(later <= earlier for earlier, later in zip(freq, freq[1:])) or freq[0] <= 0:
+        raise MeasureError("spectrum.dat: frequencies are not rising")
+    total = power_law_integral(freq, density, NOISE_BAND[0], NOISE_BAND[1])
+
+    names, (band,) = read_band(os.path.join(folder, "band.raw"))
+    reported = output_total(names, band, "band.raw")
+    if abs(reported - total) > 0.02 * total:
+        raise MeasureError(f"ngspice integrates {reported:.4g} V^2 and the spectrum {total:.4g} V^2")
+    figure("noise_uv_rms", 1e6 * math.sqrt(total))
+    for name, at in (("noise_1k_nv", 1e3), ("noise_10k_nv", 1e4)):
+        figure(name, 1e9 * math.exp(interpolate_log(freq, [math.log(value) for value in density], at) / 2))
+
+    spot_names, spots = read_raw(os.path.join(folder, "spot.raw"))
+    plots = [(names, band, "the band")] + [(spot_names, point, f"{point[0]:g} Hz") for point in spots]
+    negative = []
+    for plot_names, point, where in plots:
+        sources = noise_sources(plot_names, point)
+        whole = output_total(plot_names, point, where)
+        summed = sum(value for _, value in sources)
+        if not sources or abs(summed - whole) > 0.01 * whole:
+            raise MeasureError(f"at {where} the generators add to {summed:.4g}, the output to {whole:.4g}")
+        negative += [f"{key} at {where}" for key, value in sources if value < -1e-6 * whole]
+    figure("noise_negative_sources", len(negative))
+    if negative:
+        raise MeasureError(f"negative noise, so the total reads low: {', '.join(negative[:5])}")
+
+    rhigh = [value for key, value in noise_sources(names, band) if rhigh_source(key)]
+    if not rhigh or sum(rhigh) <= 0:
+        raise MeasureError("no rhigh resistor makes noise")
+    figure("noise_rhigh_uv_rms", 1e6 * math.sqrt(sum(rhigh)))
+    figure("noise_rhigh_share_pct", 100 * sum(rhigh) / total)
+    nearest = min(spots, key=lambda point: abs(math.log(point[0] / 1e3)))
+    if abs(math.log10(nearest[0] / 1e3)) > 0.01:
+        raise MeasureError("spot.raw has no point at 1 kHz")
+    divider = [value for key, value in noise_sources(spot_names, nearest) if rhigh_source(key) and ".xdiv." in key]
+    if not divider:
+        raise MeasureError("spot.raw has no noise from the divider")
+    figure("noise_div_1k_nv", 1e9 * math.sqrt(max(sum(divider), 0.0)))
+
+
+def read_band(path):
+    names, points = read_raw(path)
+    if len(points) != 1:
+        raise MeasureError(f"{path}: {len(points)} points, expected the one integrated point")
+    return names, points
+
+
 BENCHES = {"startup": bench_startup, "scenario": bench_scenario, "dc": bench_dc, "iq": bench_iq,
            "undershoot": bench_step, "stability": bench_stability, "range_change": bench_range_change,
-           "psrr": bench_psrr, "windup": bench_windup, "ringing": bench_ringing}
+           "psrr": bench_psrr, "windup": bench_windup, "ringing": bench_ringing, "noise": bench_noise,
+           "line": bench_line, "settling": bench_settling, "regulation": bench_regulation}
 
 # Transient benches that must regulate before their first event. The start-up
 # bench is not one: its first event is the enable, before which nothing
 # regulates, and its rows judge the settled VCORE directly.
-REGULATED = {"scenario", "iq", "undershoot", "range_change", "windup", "ringing"}
+REGULATED = {"scenario", "iq", "undershoot", "range_change", "windup", "ringing", "line", "settling"}
+
+
+def read_params_file(path):
+    """`name value` pairs from a file that a deck echoed."""
+    params = {}
+    for number, words in text_rows(path):
+        try:
+            if len(words) != 2:
+                raise ValueError
+            params[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: garbled line")
+    return params
 
 
 def read_params(folder):
     """`name value` pairs the deck wrote to params.txt, if it wrote one."""
     path = os.path.join(folder, "params.txt")
-    params = {}
-    if os.path.isfile(path):
-        for number, words in text_rows(path):
-            try:
-                if len(words) != 2:
-                    raise ValueError
-                params[words[0]] = float(words[1])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: garbled line")
-    return params
+    return read_params_file(path) if os.path.isfile(path) else {}
 
 
 def main(argv):

@@ -1,7 +1,7 @@
 * gyrail at 100 pF: at rest from the operating point, then after a small load step
 .param hirange=0 cload=1e-10
-.param range_bias={hirange} range_segl={hirange} range_soff={hirange}
 .include benches/harness.inc
+.param range_bias={hirange} range_segl={hirange} range_soff={hirange}
 .include cells/gyrail.spice
 
 xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB gyrail

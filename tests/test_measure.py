@@ -356,6 +356,277 @@ class Files(unittest.TestCase):
         expected = LoopGain().exact_margin(1000, 1e3, 3e6)
         self.assertAlmostEqual(figures["pm_fast_deg"], expected, delta=1)
 
+def write_raw(folder, name, names, points, title="Noise"):
+    """An ngspice ASCII raw file with one value a line, as `write` makes it."""
+    lines = [f"Title: {title}", "Plotname: noise", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{label}\tvoltage^2" for index, label in enumerate(names)]
+    lines.append("Values:")
+    for number, point in enumerate(points):
+        lines.append(f" {number}\t{point[0]!r}")
+        lines += [f"\t{value!r}" for value in point[1:]]
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+class Noise(unittest.TestCase):
+    """A flat 1e-14 V^2/Hz from 10 Hz to 100 kHz, shared by a MOS, the divider and RG."""
+
+    DENSITY = 1e-14
+    SHARES = {"n.xdut.xea.x1.nsg13_hv_nmos_idid": 0.5, "n.xdut.xea.x1.nsg13_hv_nmos_flicker": 0.2,
+              "n.xdut.xdiv.xru0.nr1_body thermal noise": 0.2, "n.xdut.xgdrv.x22.nr1_body thermal noise": 0.1}
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def write_case(self, shares=None, band_total=None, spectrum=None, vfb=0.6002):
+        shares = self.SHARES if shares is None else shares
+        freqs = [10 * 10 ** (index / 20) for index in range(81)]
+        write(self.folder, "spectrum.dat", spectrum or [(f, self.DENSITY) for f in freqs])
+        write(self.folder, "op.txt", [("vfb", vfb), ("vref", 0.6), ("vcore", 1.2)])
+        power = self.DENSITY * (1e5 - 10)
+        devices = sorted({key.rpartition("_")[0] for key in shares if key.endswith(("idid", "flicker"))}
+                         | {key.partition("_")[0] for key in shares if ".nr1_" in key})
+
+        def plot(prefix, total, scale):
+            names = [prefix.rstrip("_")] + [prefix + device for device in devices] + [prefix + key for key in shares]
+            # device totals are deliberately wrong, as ngspice writes them for OSDI devices
+            return names, [total] + [1.0] * len(devices) + [share * scale for share in shares.values()]
+
+        band_total = power if band_total is None else band_total
+        names, values = plot("onoise_total_", band_total, band_total)
+        names[0] = "onoise_total"
+        write_raw(self.folder, "band.raw", ["inoise_total"] + names, [[1.0] + values])
+        spot_names, points = None, []
+        for f in (10, 100, 1e3, 1e4, 1e5):
+            spot_names, values = plot("onoise_", self.DENSITY, self.DENSITY)
+            spot_names[0] = "onoise_spectrum"
+            points.append([f] + values)
+        write_raw(self.folder, "spot.raw", ["frequency"] + spot_names, points)
+
+    def run_noise(self):
+        return Files.run_bench(self, "noise")
+
+    def test_power_law_integral(self):
+        freqs = [10 * 10 ** (index / 20) for index in range(81)]
+        flat = measure.power_law_integral(freqs, [1e-14] * 81, 10, 1e5)
+        self.assertAlmostEqual(flat / (1e-14 * (1e5 - 10)), 1, delta=1e-9)
+        pink = measure.power_law_integral(freqs, [1e-12 / f for f in freqs], 10, 1e5)
+        self.assertAlmostEqual(pink / (1e-12 * math.log(1e4)), 1, delta=1e-9)
+        steep = measure.power_law_integral(freqs, [1e-8 / f ** 2 for f in freqs], 100, 1e3)
+        self.assertAlmostEqual(steep / (1e-8 * (1 / 100 - 1 / 1e3)), 1, delta=1e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.power_law_integral(freqs, [1e-14] * 81, 1, 1e5)
+
+    def test_known_noise(self):
+        self.write_case()
+        code, figures = self.run_noise()
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["noise_uv_rms"], 1e6 * math.sqrt(1e-14 * (1e5 - 10)), delta=0.01)
+        self.assertAlmostEqual(figures["noise_1k_nv"], 100, delta=0.01)
+        self.assertAlmostEqual(figures["noise_10k_nv"], 100, delta=0.01)
+        self.assertEqual(figures["noise_negative_sources"], 0)
+        self.assertAlmostEqual(figures["noise_rhigh_share_pct"], 30, delta=0.01)
+        self.assertAlmostEqual(figures["noise_rhigh_uv_rms"], figures["noise_uv_rms"] * math.sqrt(0.3), delta=0.01)
+        self.assertAlmostEqual(figures["noise_div_1k_nv"], 100 * math.sqrt(0.2), delta=0.01)
+
+    def test_falling_spectrum_reads_each_frequency(self):
+        freqs = [10 * 10 ** (index / 20) for index in range(81)]
+        self.write_case(spectrum=[(f, 1e-10 / f) for f in freqs], band_total=1e-10 * math.log(1e4))
+        code, figures = self.run_noise()
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["noise_1k_nv"], 1e9 * math.sqrt(1e-13), delta=0.01)
+        self.assertAlmostEqual(figures["noise_10k_nv"], 1e9 * math.sqrt(1e-14), delta=0.01)
+        self.assertAlmostEqual(figures["noise_uv_rms"], 1e6 * math.sqrt(1e-10 * math.log(1e4)), delta=0.01)
+
+    def test_negative_source_fails(self):
+        shares = dict(self.SHARES)
+        shares["n.xdut.xea.x1.nsg13_hv_nmos_idid"] = 0.9
+        shares["n.xdut.xea.x1.nsg13_hv_nmos_flicker"] = -0.2
+        self.write_case(shares)
+        code, figures = self.run_noise()
+        self.assertEqual(code, 1)
+        self.assertEqual(figures["noise_negative_sources"], 6)
+        self.assertNotIn("noise_rhigh_uv_rms", figures)
+
+    def test_silent_rhigh_fails(self):
+        shares = dict(self.SHARES)
+        shares["n.xdut.xea.x1.nsg13_hv_nmos_idid"] = 0.8
+        shares["n.xdut.xdiv.xru0.nr1_body thermal noise"] = 0.0
+        shares["n.xdut.xgdrv.x22.nr1_body thermal noise"] = 0.0
+        self.write_case(shares)
+        self.assertEqual(self.run_noise()[0], 1)
+        shares = {key: value for key, value in self.SHARES.items() if ".nr1_" not in key}
+        shares["n.xdut.xea.x1.nsg13_hv_nmos_idid"] = 0.8
+        self.write_case(shares)
+        self.assertEqual(self.run_noise()[0], 1)
+
+    def test_sources_that_miss_the_total_fail(self):
+        shares = dict(self.SHARES)
+        shares["n.xdut.xea.x1.nsg13_hv_nmos_idid"] = 0.25
+        self.write_case(shares)
+        self.assertEqual(self.run_noise()[0], 1)
+
+    def test_ngspice_total_must_agree(self):
+        # the generators add to the band total, which is twice the spectrum's
+        self.write_case(band_total=2 * self.DENSITY * (1e5 - 10))
+        self.assertEqual(self.run_noise()[0], 1)
+
+    def test_off_regulation_fails(self):
+        self.write_case(vfb=0.605)
+        self.assertEqual(self.run_noise()[0], 1)
+
+    def test_missing_and_garbled_fail(self):
+        for name in ("spectrum.dat", "band.raw", "spot.raw", "op.txt"):
+            self.write_case()
+            os.remove(os.path.join(self.folder, name))
+            self.assertEqual(self.run_noise()[0], 1, name)
+        self.write_case()
+        with open(os.path.join(self.folder, "band.raw")) as handle:
+            text = handle.read()
+        with open(os.path.join(self.folder, "band.raw"), "w") as handle:
+            handle.write(text.replace("No. Points: 1", "No. Points: 2"))
+        self.assertEqual(self.run_noise()[0], 1)
+        with open(os.path.join(self.folder, "band.raw"), "w") as handle:
+            handle.write(text.rstrip("\n").rpartition("\n")[0] + "\n\tnan\n")
+        self.assertEqual(self.run_noise()[0], 1)
+        self.write_case(spectrum=[(10, 1e-14), (1e3, 1e-14)])
+        self.assertEqual(self.run_noise()[0], 1)
+        self.write_case(spectrum=[(1e5, 1e-14), (10, 1e-14)])
+        self.assertEqual(self.run_noise()[0], 1)
+
+
+class Datasheet(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def run_bench(self, name):
+        return Files.run_bench(self, name)
+
+    def regulating(self, check, offset=0.0, stop=2e-3):
+        Files.regulating(self, check, offset, stop)
+
+    def test_missing_files_fail(self):
+        for bench in ("noise", "line", "settling", "regulation"):
+            code, figures = self.run_bench(bench)
+            self.assertEqual(code, 1, bench)
+            self.assertEqual(figures, {}, bench)
+
+    def test_psrr_at_three_frequencies(self):
+        # 20 dB/decade from -60 dB at 1 kHz
+        freqs = [1e2 * 10 ** (index / 10) for index in range(51)]
+        write(self.folder, "psrr.dat", [(f, 1e-3 * f / 1e3, f, 0.0) for f in freqs])
+        code, figures = self.run_bench("psrr")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["psrr_1k_db"], 60, delta=0.1)
+        self.assertAlmostEqual(figures["psrr_10k_db"], 40, delta=0.1)
+        self.assertAlmostEqual(figures["psrr_100k_db"], 20, delta=0.1)
+
+    @staticmethod
+    def recovery(sign, tau=20e-6, stop=300e-6, drift=0.0):
+        """1.2 V, then at 20 us a jump of 100 mV that decays with tau, and an optional late ramp."""
+        times = [index * 1e-7 for index in range(int(stop / 1e-7) + 1)]
+        values = [1.2 if t < 20e-6 else 1.2 + sign * 0.1 * math.exp(-(t - 20e-6) / tau) + drift * t for t in times]
+        return times, values
+
+    def test_settling_known_time_both_signs(self):
+        # within 12 mV once 0.1 exp(-x / tau) < 0.012: x = tau ln(8.33) = 42.4 us
+        for sign in (-1, 1):
+            times, values = self.recovery(sign)
+            write(self.folder, "vcore.dat", zip(times, values))
+            write(self.folder, "params.txt", [("t_step", 20e-6)])
+            self.regulating(20e-6)
+            code, figures = self.run_bench("settling")
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["settle_us"], 20 * math.log(0.1 / 0.012), delta=0.2)
+            self.assertAlmostEqual(figures["settle_final_v"], 1.2, delta=1e-6)
+            self.assertAlmostEqual(figures["settle_undershoot_mv"], 100 if sign < 0 else 0, delta=1)
+
+    def test_settling_still_moving_fails(self):
+        times, values = self.recovery(-1, tau=200e-6)
+        write(self.folder, "vcore.dat", zip(times, values))
+        write(self.folder, "params.txt", [("t_step", 20e-6)])
+        self.regulating(20e-6)
+        self.assertEqual(self.run_bench("settling")[0], 1)
+
+    def line_wave(self, up_bump, down_bump):
+        times = [index * 1e-6 for index in range(551)]
+        values = [1.2] * 551
+        values[60] += up_bump
+        values[310] += down_bump
+        write(self.folder, "vcore.dat", zip(times, values))
+        write(self.folder, "params.txt", [("t_up", 50e-6), ("t_down", 300e-6), ("t_end", 550e-6)])
+        self.regulating(50e-6)
+
+    def test_line_each_edge_and_sign(self):
+        for up_bump, down_bump in ((0.08, -0.03), (-0.03, 0.08)):
+            self.line_wave(up_bump, down_bump)
+            code, figures = self.run_bench("line")
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["line_up_mv"], 1e3 * abs(up_bump), delta=1e-6)
+            self.assertAlmostEqual(figures["line_down_mv"], 1e3 * abs(down_bump), delta=1e-6)
+            self.assertAlmostEqual(figures["line_up_rise_mv"], 1e3 * max(up_bump, 0), delta=1e-6)
+            self.assertAlmostEqual(figures["line_up_fall_mv"], 1e3 * max(-up_bump, 0), delta=1e-6)
+            self.assertAlmostEqual(figures["line_down_rise_mv"], 1e3 * max(down_bump, 0), delta=1e-6)
+            self.assertAlmostEqual(figures["line_down_fall_mv"], 1e3 * max(-down_bump, 0), delta=1e-6)
+
+    def test_line_edges_out_of_order_fail(self):
+        self.line_wave(0.08, -0.03)
+        write(self.folder, "params.txt", [("t_up", 300e-6), ("t_down", 50e-6), ("t_end", 550e-6)])
+        self.regulating(50e-6)
+        self.assertEqual(self.run_bench("line")[0], 1)
+        write(self.folder, "params.txt", [("t_up", 50e-6), ("t_down", 300e-6), ("t_end", 900e-6)])
+        self.regulating(50e-6)
+        self.assertEqual(self.run_bench("line")[0], 1)
+
+    REGULATION = [
+        # supply hirange vin iload vcore_offset vfb_error, VCORE written out here
+        (0, 0, 3.0, 0, 1.2010, 1e-4), (0, 0, 3.0, 50e-6, 1.2000, 1e-4),
+        (2.0, 0, 2.0, 0, 1.2000, 1e-4), (2.0, 0, 2.0, 50e-6, 1.1990, 1e-4),
+        (3.3, 0, 3.3, 0, 1.2013, 1e-4), (3.3, 0, 3.3, 50e-6, 1.2016, 1e-4),
+        (0, 1, 3.0, 0, 1.2010, 1e-4), (0, 1, 2.998, 3e-3, 1.1980, 1e-4),
+        (2.0, 1, 2.0, 0, 1.2000, 1e-4), (2.0, 1, 1.998, 3e-3, 1.1980, 1e-4),
+        (3.3, 1, 3.3, 0, 1.2026, 1e-4), (3.3, 1, 3.298, 3e-3, 1.1967, 1e-4),
+    ]
+    REGULATION = [row[:4] + (round(row[4] - 1.2, 6),) + row[5:] for row in REGULATION]
+
+    def test_regulation_known_answer_in_any_order(self):
+        for rows in (self.REGULATION, self.REGULATION[::-1]):
+            write(self.folder, "regulation.txt", rows)
+            code, figures = self.run_bench("regulation")
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["load_reg_low_mv"], 1.0, delta=1e-6)
+            self.assertAlmostEqual(figures["load_reg_low_mv_per_ma"], 20.0, delta=1e-6)
+            self.assertAlmostEqual(figures["load_reg_high_mv"], 3.0, delta=1e-6)
+            self.assertAlmostEqual(figures["load_reg_high_mv_per_ma"], 1.0, delta=1e-6)
+            # low: zero load 1 mV/V, full load 2 mV/V; high: zero 2 mV/V, full -1 mV/V
+            self.assertAlmostEqual(figures["line_reg_low_zero_mv_per_v"], 1.0, delta=1e-6)
+            self.assertAlmostEqual(figures["line_reg_low_full_mv_per_v"], 2.0, delta=1e-6)
+            self.assertAlmostEqual(figures["line_reg_low_mv_per_v"], 2.0, delta=1e-6)
+            self.assertAlmostEqual(figures["line_reg_high_zero_mv_per_v"], 2.0, delta=1e-6)
+            self.assertAlmostEqual(figures["line_reg_high_full_mv_per_v"], -1.0, delta=1e-6)
+            self.assertAlmostEqual(figures["line_reg_high_mv_per_v"], 2.0, delta=1e-6)
+
+    def test_regulation_worst_line_keeps_its_sign(self):
+        rows = list(self.REGULATION)
+        rows[11] = (3.3, 1, 3.298, 3e-3, -0.0059, 1e-4)
+        write(self.folder, "regulation.txt", rows)
+        code, figures = self.run_bench("regulation")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["line_reg_high_mv_per_v"], -3.0, delta=1e-6)
+
+    def test_regulation_bad_input_fails(self):
+        cases = {
+            "off regulation": self.REGULATION[:3] + [(2.0, 0, 2.0, 50e-6, 1.1990, 4e-3)] + self.REGULATION[4:],
+            "a case missing": self.REGULATION[1:],
+            "no zero load": [(0, 0, 3.0, 1e-6, 1.2010, 1e-4)] + self.REGULATION[1:],
+            "garbled": self.REGULATION[:5] + [(3.3, 0, 3.3, "x", 1.2016, 1e-4)] + self.REGULATION[6:],
+            "short row": self.REGULATION[:5] + [(3.3, 0, 3.3, 50e-6, 1.2016)] + self.REGULATION[6:],
+        }
+        for label, rows in cases.items():
+            write(self.folder, "regulation.txt", rows)
+            self.assertEqual(self.run_bench("regulation")[0], 1, label)
+
 
 if __name__ == "__main__":
     unittest.main()
