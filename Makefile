@@ -35,6 +35,13 @@ block: rtl check-env
 	@case " $(BLOCKS) " in *" $(BLOCK) "*) ;; *) echo "unknown block bench '$(BLOCK)'; one of: $(BLOCKS)" >&2; exit 2 ;; esac
 	scripts/run_deck.sh benches/blocks/$(BLOCK).sp $(or $(CORNER),typical)
 
+# datasheet figures that no row reads, on the extracted core at typical, both ranges
+DATASHEET_BENCHES := noise psrr line_transient settling
+.PHONY: datasheet
+datasheet: rtl check-env layout
+	signoff sim signoff/gyrail.toml $(DATASHEET_BENCHES) --corner typical --at hirange=0,1 -j 2 --out build/datasheet
+	signoff sim signoff/gyrail.toml regulation --corner typical -j 2 --out build/datasheet_regulation
+
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
 .PHONY: flow
 flow: check-env

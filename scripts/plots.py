@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draw the datasheet's curves from a finished signoff run into doc/plots/.
 
-usage: scripts/plots.py [build/signoff/gyrail]
+usage: scripts/plots.py [build/signoff/gyrail] [build/datasheet]
 """
 import math
 import os
@@ -79,12 +79,41 @@ def loop_gain(folder):
     save(figure, "fast_loop.png")
 
 
+def range_change(folder):
+    figure, axes = plt.subplots(figsize=(7, 3))
+    for run, label in (("typical_seq_clk_1000000.0", "typical, CLK 1 MHz"),
+                       ("slow_cold", "slow_cold, CLK 20 MHz"),
+                       ("fast_hot", "fast_hot, CLK 20 MHz")):
+        times, vcore = wave(folder, "range_change", run)
+        axes.plot([t * 1e6 for t in times], vcore, linewidth=0.8, label=label)
+    axes.axhspan(1.14, 1.26, color="0.92")
+    axes.set(xlabel="time (us), request up at 30 us", ylabel="VCORE (V)",
+             title="Sequenced range change at 50 uA (extracted core)")
+    axes.legend(fontsize=7)
+    save(figure, "range_change.png")
+
+
+def noise(folder):
+    figure, axes = plt.subplots(figsize=(6, 3))
+    for run, label in (("typical_hirange_0.0", "low range, 25 uA"), ("typical_hirange_1.0", "high range, 1.5 mA")):
+        # spectrum.dat holds the power density, V^2/Hz
+        rows = measure.read_columns(os.path.join(folder, "spec", "noise", run, "spectrum.dat"), 2)
+        axes.loglog([row[0] for row in rows], [math.sqrt(row[1]) * 1e9 for row in rows], label=label)
+    axes.set(xlabel="frequency (Hz)", ylabel="VCORE noise (nV/sqrt(Hz))",
+             title="Output noise from .noise, 1 nF (extracted core, typical)")
+    axes.legend(fontsize=7)
+    save(figure, "noise.png")
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else "build/signoff/gyrail"
+    datasheet = argv[2] if len(argv) > 2 else "build/datasheet"
     startup(folder)
     steps(folder)
     scenario(folder)
     loop_gain(folder)
+    range_change(folder)
+    noise(datasheet)
     return 0
 
 
