@@ -42,6 +42,14 @@ datasheet: rtl check-env layout
 	signoff sim signoff/gyrail.toml $(DATASHEET_BENCHES) --corner typical --at hirange=0,1 -j 2 --out build/datasheet
 	signoff sim signoff/gyrail.toml regulation --corner typical -j 2 --out build/datasheet_regulation
 
+# records too long for CI, on the real-number model alone; results in doc/model_records.rst
+.PHONY: model-trace model-psrr
+model-trace:
+	python3 benches/model.py --record trace
+
+model-psrr:
+	python3 benches/model.py --record psrr
+
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
 .PHONY: flow
 flow: check-env

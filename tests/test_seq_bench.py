@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import tempfile
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -32,10 +33,27 @@ def run_bench(patch=None):
     return {name: float(value) for name, value in figures.items()}
 
 
+PATCHES = (None, os.path.join("..", "faults", "seq_hand_wait_short.patch"), "seq_busy_sync_only.patch",
+           "seq_ack_late.patch", "seq_segl_first.patch", "seq_no_ack_reset.patch")
+RESULTS = {}
+
+
+def setUpModule():
+    # each run takes most of a minute in Icarus, so they run side by side
+    with ThreadPoolExecutor(max_workers=len(PATCHES)) as pool:
+        futures = {patch: pool.submit(run_bench, patch) for patch in PATCHES}
+    for patch, future in futures.items():
+        RESULTS[patch] = future
+
+
+def bench(patch=None):
+    return RESULTS[patch].result()
+
+
 class CleanRtl(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.figures = run_bench()
+        cls.figures = bench()
 
     def test_no_failures(self):
         self.assertEqual(self.figures["failures"], 0)
@@ -53,21 +71,21 @@ class CleanRtl(unittest.TestCase):
 
 class PlantedSlips(unittest.TestCase):
     def test_hand_wait_one_cycle_short(self):
-        figures = run_bench(os.path.join("..", "faults", "seq_hand_wait_short.patch"))
+        figures = bench(os.path.join("..", "faults", "seq_hand_wait_short.patch"))
         self.assertGreater(figures["failures"], 0)
         self.assertAlmostEqual(figures["hand_wait_us"], 4.95, places=3)
 
     def test_busy_from_synchronised_request_only(self):
-        self.assertGreater(run_bench("seq_busy_sync_only.patch")["failures"], 0)
+        self.assertGreater(bench("seq_busy_sync_only.patch")["failures"], 0)
 
     def test_ack_one_clock_late(self):
-        self.assertGreater(run_bench("seq_ack_late.patch")["failures"], 0)
+        self.assertGreater(bench("seq_ack_late.patch")["failures"], 0)
 
     def test_large_segment_before_bias(self):
-        self.assertGreater(run_bench("seq_segl_first.patch")["failures"], 0)
+        self.assertGreater(bench("seq_segl_first.patch")["failures"], 0)
 
     def test_ack_without_reset(self):
-        self.assertGreater(run_bench("seq_no_ack_reset.patch")["unknown_outputs"], 0)
+        self.assertGreater(bench("seq_no_ack_reset.patch")["unknown_outputs"], 0)
 
 
 class BrokenInputs(unittest.TestCase):

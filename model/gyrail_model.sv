@@ -1,0 +1,204 @@
+// Real-number model of the gyrail regulator macro, with its own range sequencer.
+//
+// The analog part is integrated with a fixed step. Each fast node (the fold node
+// F, the mirror diode D, the driver input NI and the two pass gates) is a
+// first-order lag whose time constant follows its device's gm at the present
+// current, updated exactly for that step, so the update stays stable however
+// small the node's time constant gets. The output and VAMP are plain capacitors.
+// Parameters come from block simulations at one corner (gyrail_model_params.svh,
+// written by benches/model.py), and a bench may include another corner's file.
+
+`timescale 1ns / 1ps
+
+module gyrail_model (
+    input  real  vin,        // battery, V (2.0 to 3.3)
+    input  real  vref,       // reference, V (0.6)
+    input  real  ibias,      // bias reference current, A (100 nA)
+    input  real  iload,      // load current out of VCORE, A
+    input  logic en,
+    input  logic clk,
+    input  logic rst_n,
+    input  logic range_req,
+    output logic range_ack,
+    output logic range_busy,
+    output real  vcore
+);
+
+    `include "gyrail_model_params.svh"
+
+    // integration step, extra load capacitance, start regulating at time zero
+    parameter real STEP_NS  = 0.5;
+    parameter real C_EXTRA  = 0.0;
+    parameter bit  START_ON = 1'b1;
+    parameter real VREF_NOM = 0.6;
+
+    // Low-range bleed, as a share of the sink's bleed: 175 nA of 200 comes back in
+    // at D, and 3 x 25 nA leaves NI, so the drivers still see the fold's I2.
+    parameter real BLEED_D_SHARE  = 0.875;
+    parameter real BLEED_NI_SHARE = 0.125;
+
+    // range and enable timing
+    parameter real TAU_BIAS     = 300e-9;   // high-range legs turn on over about 1 us
+    parameter real SEGL_RAMP    = 1e-6;     // large driver's slow gate
+    parameter real TAU_SEG_OFF  = 20e-9;    // driver switches open fast
+    parameter real TAU_VAMP_OFF = 1e-6;     // VAMP hold-down while disabled
+
+    // sequencer
+    logic bias_hi, segl_en, segs_off;
+
+    gyrail_seq sequencer (.clk(clk), .rst_n(rst_n), .range_req(range_req), .bias_hi(bias_hi), .segl_en(segl_en), .segs_off(segs_off), .range_ack(range_ack), .range_busy(range_busy));
+
+    // EKV drain current and its gm: i = is*ln^2(1 + exp((v - vt)/(2 nut)))
+    function automatic real ekv(input real v, input real is, input real vt, input real nut);
+        real x, q;
+        x = (v - vt) / (2.0 * nut);
+        q = (x > 30.0) ? x : $ln(1.0 + $exp(x));
+        return is * q * q;
+    endfunction
+
+    function automatic real ekv_gm(input real i, input real is, input real nut);
+        real q;
+        q = $sqrt(((i > 1e-15) ? i : 1e-15) / is);
+        return ((i > 1e-15) ? i : 1e-15) * (1.0 - $exp(-q)) / (q * nut);
+    endfunction
+
+    // lag of a node towards its target over one step
+    function automatic real settle(input real now, input real target, input real tau, input real dt);
+        return target + (now - target) * $exp(-dt / tau);
+    endfunction
+
+
+    // Diode-loaded node, as the voltage that its device's current follows: the
+    // input current charges c against the device (mirrored 1:ratio) and g_par.
+    // Exponential Euler about the present voltage, so a node that starts from
+    // zero current slews and never overshoots its settled value by much.
+    function automatic real node_step(input real v, input real i_in, input real is, input real vt,
+                                      input real nut, input real ratio, input real g_par, input real c,
+                                      input real dt);
+        real i_dev, g;
+        i_dev = ekv(v, is, vt, nut) / ratio;
+        g = ekv_gm(i_dev * ratio, is, nut) / ratio + g_par + 1e-12;
+        return v + (i_in - i_dev - v * g_par) / g * (1.0 - $exp(-g * dt / c));
+    endfunction
+
+    // pass segment's drop: triode at low headroom, channel-length modulation above
+    function automatic real headroom(input real vsd);
+        if (vsd <= 0.0)
+            return 0.0;
+        return $tanh(vsd / PASS_VDSAT) * (1.0 + PASS_LAMBDA * (vsd - PASS_VSD_FIT));
+    endfunction
+
+    // model state
+    real h;                   // high-range bias, 0 to 1
+    real seg_l, seg_s;        // large and small drivers enabled, 0 to 1
+    real vamp;
+    real i1, i_fold, i_d, i_ni;
+    real vgs_fold, vsg_d;     // MCG2's gate-source and MPI's source-gate voltages
+    real vsg_s, vsg_l;        // pass gate drives, VIN - PG
+    real i_pass, i_drv_s, i_drv_l;
+    real dvcore, dvin, vin_last;
+    real i_fold_target, i_d_target, i_ni_target;
+    real i_sink, bleed, gain_s, gain_l, gm_ea, islew_src, islew_snk, rout_ea;
+    real x_ea, i_ea, c_out, dt;
+
+    initial begin
+        dt = STEP_NS * 1e-9;
+        c_out = C_OUT + C_EXTRA;
+        h = 0.0;
+        seg_l = 0.0;
+        seg_s = 1.0;
+        vcore = 0.0;
+        vamp = 0.0;
+        i1 = 0.0;
+        i_fold = 0.0;
+        i_d = 0.0;
+        i_ni = 0.0;
+        vgs_fold = 0.0;
+        vsg_d = 0.0;
+        vsg_s = 0.0;
+        vsg_l = 0.0;
+        dvcore = 0.0;
+        vin_last = vin;
+        if (START_ON) begin
+            vcore = VREF_NOM / DIV_RATIO;
+            vamp = vcore - VSG1_OP;
+        end
+    end
+
+    always #(STEP_NS) begin
+        // bias and driver enables
+        h     = settle(h, (en && bias_hi) ? 1.0 : 0.0, TAU_BIAS, dt);
+        if (en && segl_en)
+            seg_l = (seg_l + dt / SEGL_RAMP > 1.0) ? 1.0 : seg_l + dt / SEGL_RAMP;
+        else
+            seg_l = settle(seg_l, 0.0, TAU_SEG_OFF, dt);
+        seg_s = settle(seg_s, (segl_en && segs_off) ? 0.0 : 1.0, TAU_SEG_OFF, dt);
+
+        // bias currents scale with IBIAS
+        i_sink       = (en ? ibias / IBIAS_FIT : 0.0) * ((1.0 - h) * IF_LOW + h * IF_HIGH);
+        bleed     = (en ? ibias / IBIAS_FIT : 0.0) * (1.0 - h) * BLEED;
+        gain_s    = (1.0 - h) * GAIN_S_LOW + h * GAIN_S_HIGH;
+        gain_l    = h * GAIN_L_HIGH;
+        gm_ea     = (1.0 - h) * GM_EA_LOW + h * GM_EA_HIGH;
+        islew_src = (1.0 - h) * ISRC_EA_LOW + h * ISRC_EA_HIGH;
+        islew_snk = (1.0 - h) * ISNK_EA_LOW + h * ISNK_EA_HIGH;
+        rout_ea   = (1.0 - h) * ROUT_EA_LOW + h * ROUT_EA_HIGH;
+
+        // FVF sense: MCG1 unit, and its bank as the bias rises
+        i1 = (1.0 - h) * ekv(vcore - vamp, IS1_LOW, VT1_LOW, NUT1_LOW)
+           + h * ekv(vcore - vamp, IS1_HIGH, VT1_HIGH, NUT1_HIGH);
+
+        // fold node F: MCG2 carries what the sink leaves
+        i_fold_target = (i_sink + bleed > i1) ? i_sink + bleed - i1 : 0.0;
+        vgs_fold = node_step(vgs_fold, i_fold_target, IS2, VT2, NUT2, 1.0, 0.0, C_F, dt);
+        i_fold = ekv(vgs_fold, IS2, VT2, NUT2);
+
+        // mirror diode D, with CC's current while the large driver is enabled
+        dvin = (vin - vin_last) / dt;
+        vin_last = vin;
+        i_d_target = i_fold - BLEED_D_SHARE * bleed;
+        if (segl_en)
+            i_d_target = i_d_target - CC * (dvcore - dvin);
+        if (i_d_target < 0.0)
+            i_d_target = 0.0;
+        vsg_d = node_step(vsg_d, i_d_target, ISD, VTD, NUTD, 1.0, 0.0, C_D + (segl_en ? CC : 0.0), dt);
+        i_d = ekv(vsg_d, ISD, VTD, NUTD);
+
+        // driver input NI, the same node's pole scaled with the diode's gm
+        i_ni_target = i_d - BLEED_NI_SHARE * bleed;
+        if (i_ni_target < 0.0)
+            i_ni_target = 0.0;
+        i_ni = settle(i_ni, i_ni_target, TAU_NI * ekv_gm(I_NI_FIT, ISD, NUTD) / ekv_gm(i_ni + 1e-9, ISD, NUTD), dt);
+
+        // common-source drivers pull the pass gates
+        i_drv_s = seg_s * gain_s * i_ni;
+        i_drv_l = seg_l * gain_l * i_ni;
+        vsg_s = node_step(vsg_s, i_drv_s, ISP_S, VTP_S, NUTP_S, N_S, 1.0 / RG_S, CG_S, dt);
+        vsg_l = node_step(vsg_l, i_drv_l, ISP_L, VTP_L, NUTP_L, N_L, 1.0 / RG_L, CG_L, dt);
+
+        // pass segments and output node
+        i_pass = (ekv(vsg_s, ISP_S, VTP_S, NUTP_S) + ekv(vsg_l, ISP_L, VTP_L, NUTP_L)) * headroom(vin - vcore);
+        dvcore = (i_pass - iload - MSINK_RATIO * i1 - vcore / R_DIV) / c_out;
+        vcore = vcore + dvcore * dt;
+        if (vcore < 0.0) begin
+            vcore = 0.0;
+            dvcore = 0.0;
+        end
+
+        // slow loop: folded-cascode amplifier into C1
+        x_ea = vref - DIV_RATIO * vcore;
+        if (!en)
+            vamp = settle(vamp, 0.0, TAU_VAMP_OFF, dt);
+        else begin
+            i_ea = (x_ea > 0.0) ? islew_src * $tanh(gm_ea * x_ea / islew_src)
+                                : islew_snk * $tanh(gm_ea * x_ea / islew_snk);
+            i_ea = i_ea - (vamp - VAMP_FIT) / rout_ea;
+            vamp = vamp + i_ea * dt / C_VAMP;
+        end
+        if (vamp < 0.0)
+            vamp = 0.0;
+        if (vamp > vin)
+            vamp = vin;
+    end
+
+endmodule

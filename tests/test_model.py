@@ -1,0 +1,149 @@
+"""Known answers for the model bench's fits and figures (benches/model.py)."""
+import math
+import os
+import sys
+import unittest
+
+import numpy as np
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+class EkvFit(unittest.TestCase):
+    def test_recovers_a_known_device(self):
+        v = np.linspace(0.0, 1.5, 301)
+        i = model.ekv_current(v, 2e-6, 0.55, 0.04)
+        i_s, vt, nut = model.fit_ekv(v, i, 1e-9, 50e-6)
+        self.assertAlmostEqual(i_s / 2e-6, 1.0, delta=0.05)
+        self.assertAlmostEqual(vt, 0.55, delta=0.005)
+        self.assertAlmostEqual(nut, 0.04, delta=0.002)
+
+    def test_twice_the_current_gives_twice_is(self):
+        v = np.linspace(0.0, 1.5, 301)
+        single = model.fit_ekv(v, model.ekv_current(v, 2e-6, 0.55, 0.04), 1e-9, 50e-6)[0]
+        double = model.fit_ekv(v, 2 * model.ekv_current(v, 2e-6, 0.55, 0.04), 1e-9, 50e-6)[0]
+        self.assertAlmostEqual(double / single, 2.0, delta=0.05)
+
+    def test_too_few_points_fail(self):
+        v = np.linspace(0.0, 0.1, 5)
+        with self.assertRaises(model.ModelError):
+            model.fit_ekv(v, model.ekv_current(v, 2e-6, 0.55, 0.04), 1e-12, 1.0)
+
+    def test_a_curve_that_is_no_mos_fails(self):
+        v = np.linspace(0.0, 1.5, 301)
+        i = 1e-6 * (1.0 + 0.9 * np.sin(20 * v))
+        with self.assertRaises(model.ModelError):
+            model.fit_ekv(v, i, 1e-9, 1e-3)
+
+
+class SmallSignal(unittest.TestCase):
+    def test_driver_pole_of_a_known_transfer(self):
+        omega = 2 * math.pi * 20e6
+        tau_ni, gm, c = 2e-9, 50e-6, 5e-12
+        y_d0 = complex(gm, 0)
+        y_d = complex(gm, omega * c)
+        h0 = 13.0
+        h = h0 * (y_d0 / y_d) / (1 + 1j * omega * tau_ni)
+        self.assertAlmostEqual(model.driver_pole(h, h0, y_d, y_d0, omega) / tau_ni, 1.0, places=6)
+
+    def test_a_transfer_with_no_later_pole_fails(self):
+        omega = 2 * math.pi * 20e6
+        h0 = 13.0
+        h = h0 * (1 + 1j * omega * 2e-9)
+        with self.assertRaises(model.ModelError):
+            model.driver_pole(h, h0, 1 + 0j, 1 + 0j, omega)
+
+    def test_capacitance_and_its_sign(self):
+        omega = 2 * math.pi * 1e6
+        self.assertAlmostEqual(model.capacitance(complex(1e-5, omega * 3e-13), omega), 3e-13)
+        with self.assertRaises(model.ModelError):
+            model.capacitance(complex(1e-5, -omega * 3e-13), omega)
+
+    def test_headroom_vdsat(self):
+        # the model takes tanh at the fit point as 1
+        self.assertAlmostEqual(model.headroom_vdsat(math.tanh(0.2 / 0.25), 0.2, 1.8, 0.0), 0.25, places=9)
+        with_lambda = math.tanh(0.2 / 0.25) * (1 + 0.03 * (0.2 - 1.8))
+        self.assertAlmostEqual(model.headroom_vdsat(with_lambda, 0.2, 1.8, 0.03), 0.25, places=9)
+        with self.assertRaises(model.ModelError):
+            model.headroom_vdsat(1.2, 0.2, 1.8, 0.0)
+
+
+class Figures(unittest.TestCase):
+    def test_agreement_in_both_orders(self):
+        self.assertAlmostEqual(model.agreement_pct(94.0, 100.0), 6.0)
+        self.assertAlmostEqual(model.agreement_pct(106.0, 100.0), 6.0)
+        self.assertAlmostEqual(model.agreement_pct(100.0, 94.0), 100 * 6 / 94)
+        self.assertAlmostEqual(model.agreement_pct(50.0, 100.0), 50.0)
+
+    def test_agreement_without_a_transistor_figure_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.agreement_pct(90.0, 0.0)
+        with self.assertRaises(model.ModelError):
+            model.agreement_pct(90.0, -5.0)
+
+    def test_slope_and_crossing(self):
+        x = np.linspace(0, 10e-6, 101)
+        self.assertAlmostEqual(model.slope(x, 13 * x + 2e-6, 2e-6, 8e-6), 13.0, places=6)
+        self.assertAlmostEqual(model.slope(x, -13 * x, 2e-6, 8e-6), -13.0, places=6)
+        y = np.linspace(1, -1, 11)
+        self.assertAlmostEqual(model.crossing(np.linspace(0, 1, 11), y), 0.5)
+        with self.assertRaises(model.ModelError):
+            model.crossing(np.linspace(0, 1, 11), np.ones(11))
+
+    def test_undershoot_of_the_model_wave(self):
+        times = [k * 1e-7 for k in range(400)]
+        values = [1.2 if t < 20e-6 else 1.2 - (0.1 if t < 21e-6 else 0.03) for t in times]
+        self.assertAlmostEqual(measure.undershoot(times, values, 20e-6, after=10e-6), 0.1, places=9)
+
+    def test_sequencer_order(self):
+        good = [("0", "000", "0"), ("1", "100", "0"), ("2", "110", "0"), ("3", "111", "1"),
+                ("4", "110", "0"), ("5", "100", "0"), ("6", "000", "0")]
+        self.assertEqual(model.sequencer_order(good), 1)
+        skipped = [("0", "000", "0"), ("1", "110", "0")]
+        self.assertEqual(model.sequencer_order(skipped), 0)
+        backwards = [("0", "000", "0"), ("1", "010", "0")]
+        self.assertEqual(model.sequencer_order(backwards), 0)
+        unknown = [("0", "000", "0"), ("1", "x00", "0")]
+        self.assertEqual(model.sequencer_order(unknown), 0)
+
+
+class Reading(unittest.TestCase):
+    def test_complex_row(self):
+        freq, values = model.read_complex(os.path.join(CASES, "model_drive_ac.dat"), 3)
+        self.assertEqual(freq, 2e6)
+        self.assertEqual(values[0], complex(-1e3, 2e3))
+        self.assertEqual(values[2], complex(-0.6, -0.4))
+
+    def test_short_complex_row_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.read_complex(os.path.join(CASES, "model_drive_ac_short.dat"), 3)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises((model.ModelError, measure.MeasureError)):
+            model.read_complex(os.path.join(CASES, "no_such_file.dat"), 1)
+
+    def test_echoes_skip_garbled_values(self):
+        values = model.read_echoes(os.path.join(CASES, "model_sink.log"))
+        self.assertAlmostEqual(values["if_high"], -1.64646e-05)
+        self.assertNotIn("if_low_unit", values)
+
+    def test_wiring_of_the_top(self):
+        caps = model.wiring_caps(os.path.join(ROOT, "cells", "gyrail.spice"))
+        self.assertAlmostEqual(caps["PG_L"], 40e-15)
+        self.assertAlmostEqual(caps["F"], 20e-15)
+
+    def test_spice_numbers(self):
+        self.assertAlmostEqual(model.spice_number("40f"), 40e-15)
+        self.assertAlmostEqual(model.spice_number("1.5meg"), 1.5e6)
+        with self.assertRaises(model.ModelError):
+            model.spice_number("4x0")
+
+
+if __name__ == "__main__":
+    unittest.main()

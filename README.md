@@ -13,9 +13,11 @@ The core is drawn: the error amplifier, FVF, sink, gate driver and bias are
 placed from the kit's PCells by one KLayout script (layout/gyrail_layout.py),
 pass DRC and LVS in signoff, and every bench of the regulator simulates their
 extracted netlists together with the schematic pass segments, divider and
-level shifters. The sequencer is SystemVerilog, co-simulated in ngspice. The
-real-number model, the sequencer's own bench and its flow are still to come
-(see signoff/pending).
+level shifters. The sequencer is SystemVerilog: it is co-simulated in ngspice
+with the transistors, checked on its own in Icarus around a real-number model of
+the regulator, and hardened through the stock OpenROAD flow on sg13g2_stdcell.
+The model takes its parameters from block simulations at each corner and is
+held to the extracted transistors' high-range undershoot.
 
 ## How it works
 
@@ -104,6 +106,43 @@ the descent still has 300 cycles to run after RANGE_ACK falls, and a core that
 stopped CLK there would leave the high range's bias and large driver on in
 sleep. RANGE_BUSY is combinational from RANGE_REQ, so it is already high on the
 first edge after the core changes its request.
+
+## Sequencer and model
+
+The sequencer (rtl/gyrail_seq.sv) holds its state in the three drive outputs
+and a wait counter. Its own testbench (benches/seq_bench.sv, run by
+scripts/seq_bench.sh) drives the macro's pins of the real-number model, which
+contains the sequencer, through a climb and a descent with steady requests, a
+request flipped in each of the four waits, a pulse shorter than a clock, a
+request held through reset and two range changes with CLK stopped whenever
+RANGE_BUSY is low. A cycle model of the sequence is the reference for every
+output on every clock, and the model's VCORE must stay inside 1.14 to 1.26 V
+once it has woken. The same testbench then runs the routed netlist from the
+flow with the kit's cell models, and its outputs are compared with the RTL's
+cycle by cycle. Failures and unknown outputs are the figures of the seq_bench
+and seq_reset rows.
+
+scripts/seq_flow.sh takes the RTL through the stock OpenROAD flow for
+ihp-sg13g2 (flow/config.mk, CORNERS slow and fast, a 50 ns clock in
+flow/gyrail_seq.sdc), then times the routed layout with its parasitics once at
+each corner with a single Liberty loaded and a 5% derate, and prints the route
+violations, the setup slack at the slow corner and the hold slack at the fast
+one.
+
+The model (model/gyrail_model.sv) has the macro's pins, VCORE as a real output
+and the load as a real current. The fold node F, the mirror diode D, the
+driver's input NI and both pass gates are lags whose time constants follow
+their devices' gm at the present current, so the fast loop's slewing under a
+large step comes out of the same equations as its small-signal poles. VCORE and
+VAMP are capacitors, and the amplifier is a transconductance with its output
+resistance, slew limit and C1. benches/model.py simulates the FVF, sink, gate
+driver, pass and amplifier on their own at the corner (through the extracted
+netlists where a block is drawn), writes the parameters, runs the model through
+the 0.1 to 3 mA step and runs the same step on the extracted regulator. The
+figure held to the specification is the difference in undershoot.
+model/gyrail_model_params.svh holds the typical corner's parameters, written by
+that script. Records too long for CI (a 1 ms activity trace, supply rejection
+across frequency) run on the model alone and are kept in doc/model_records.rst.
 
 ## Results
 
@@ -207,14 +246,20 @@ benches at the typical corner, printing their figures. `make test` is what CI
 runs: the measurement and rule tests, `make layout` (the five GDS files in
 build/layout), `make rules` (scripts/layout_rules.py on each drawn block), then
 `signoff run` on every configuration in signoff/, then the pending list.
-`make layout-plots` redraws the layout pictures in doc/plots. `make bench BENCH=iq CORNER=slow_cold` runs one
+`make layout-plots` redraws the layout pictures in doc/plots. `make seq-bench`
+runs the sequencer's testbench (with the flow), `make flow` the flow alone into
+build/flow, `make datasheet` the datasheet's benches that no row reads (noise,
+supply rejection at 1, 10 and 100 kHz, line transient, settling, regulation) at
+typical in both ranges, and `make model-trace` and `make model-psrr` the model's
+long records. `make bench BENCH=iq CORNER=slow_cold` runs one
 bench at one corner (AT="cload=1e-10" sets a swept parameter), and `make block
 BLOCK=ea` runs a block's own bench. Every target stops with a message on an
 unknown bench, block or corner, or when PDK_ROOT is unset.
 
 The project needs these tools of the chip machine image: `signoff`, the sign-off
 command (`signoff help`), ngspice 45 with XSPICE d_cosim for Icarus, Icarus
-Verilog 13 and the IHP SG13G2 kit under PDK_ROOT. Only a last line of
+Verilog 13, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, Yosys,
+KLayout and the IHP SG13G2 kit under PDK_ROOT. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. CI accepts `SIGNOFF OPEN`, which
 means that everything that failed is on the pending list.
 
@@ -227,9 +272,12 @@ only the sequencer's flops.
 | cells/ | one SPICE subcircuit a block, and the analog top gyrail.spice |
 | layout/ | the KLayout script that draws the five core blocks into build/layout |
 | rtl/ | the range sequencer |
+| model/ | the real-number model and its typical parameters |
+| flow/ | the sequencer's flow configuration, constraints and timing script |
 | benches/ | ngspice decks, the supply harness, the d_cosim wrapper and measure.py, which turns waveforms into figures |
 | benches/blocks/ | each block's own bench |
+| benches/model/ | the block decks and testbench of the model's bench |
 | signoff/ | the locked limits, the regulator's configuration, one configuration of kind analog for each drawn block, and the pending list |
-| tests/ | known-answer tests of measure.py, and the planted faults |
-| scripts/ | run_deck.sh (one deck at one corner, outside signoff), results.py (the tables above), plots.py (the datasheet's curves) and layout_rules.py (LU.b and the wide-metal spacing rules on a GDS) |
+| tests/ | known-answer tests of the measurements, the sequencer's testbench and the flow's figures, their cases, and the planted faults |
+| scripts/ | run_deck.sh (one deck at one corner, outside signoff), results.py (the tables above), plots.py (the datasheet's curves), layout_rules.py (LU.b and the wide-metal spacing rules on a GDS), seq_bench.sh and seq_flow.sh with flow_figures.py (the sequencer's bench and flow) |
 | doc/ | the datasheet and its plots, the design review table, the design failures met so far, and the crossing runs |
