@@ -2,67 +2,158 @@ gyrail datasheet
 ================
 
 gyrail regulates a sensor chip's 1.2 V core supply from a 2.0 to 3.3 V battery,
-from -40 to 85 C, into 1 nF of on-chip cap_cmim. It has two drive ranges, which
-a sequencer on VCORE changes in a safe order when the core asks.
+from -40 to 85 C, into 1 nF of on-chip cap_cmim with no external capacitor. It
+has two drive ranges, which a sequencer on VCORE changes in a safe order when
+the core asks.
 
-Every figure here comes from the regulator's benches in ``signoff run
-signoff/gyrail.toml``, in the CI run of 2026-12-24 (commit 50b778a) that the README names. Those
-runs simulate the extracted netlists of the five drawn blocks (amplifier, FVF,
-sink, gate driver, bias) with the schematic pass segments, divider and level
-shifters; we call that view "extracted core" below. "Typical" is tt, 3.0 V,
-27 C; the extremes are ss, 2.0 V, -40 C and ff, 3.3 V, 85 C, with the DC rows
-also at the other end of the supply range.
+Each figure names the run that made it and its view:
+
+- **CI** is ``signoff run signoff/gyrail.toml`` in the CI run that the README
+  names (commit 8efb150, 2026-12-24).
+- **DS** is ``make datasheet`` at commit 359f16d (the same cells), the benches
+  that no row reads, at typical only.
+- **extracted core** simulates the extracted netlists of the five drawn blocks
+  (amplifier, FVF, sink, gate driver, bias) with the schematic pass segments,
+  divider and level shifters. **model** is the real-number model with the
+  parameters that its bench derived at the same corner.
+
+"Typical" is tt, 3.0 V, 27 C. The extremes are slow_cold (ss, 2.0 V, -40 C) and
+fast_hot (ff, 3.3 V, 85 C), and the DC rows also run at the other end of the
+supply range.
 
 Ranges
 ------
 
+All figures are from the extracted core, with 1 nF on VCORE.
+
 .. list-table::
    :header-rows: 1
+   :widths: 40 22 22 16
 
    * -
      - low range
      - high range
+     - run
    * - load current
      - 0 to 50 uA
      - 0 to 3 mA
+     -
    * - quiescent current at no load, typical (100 nA reference included)
      - 3.70 uA
      - 55.7 uA
-   * - undershoot into 1 nF, worst corner
-     - 69.6 mV (1 to 50 uA in 1 us; ff, 85 C, 2.0 V)
-     - 129.8 mV (0.1 to 3 mA in 100 ns; fast_hot)
-   * - settled VCORE, every corner and supply, 0 and full load
+     - CI
+   * - settled VCORE, every corner, both supply ends, 0 and full load
      - 1.2000 to 1.2014 V
      - 1.2000 to 1.2014 V
+     - CI
+   * - settled VCORE over 30 mismatch samples, typical, both supply ends
+     - 1.191 to 1.219 V
+     - 1.191 to 1.219 V
+     - CI
+   * - load regulation, 0 to full load, typical
+     - 2 uV (0.04 mV/mA)
+     - 83 uV (0.03 mV/mA)
+     - DS
+   * - line regulation, 2.0 to 3.3 V, typical
+     - 0.06 mV/V
+     - 0.43 mV/V
+     - DS
+   * - undershoot, typical / worst corner
+     - 41.2 / 69.6 mV (1 to 50 uA in 1 us; worst fast_hot at 2.0 V)
+     - 100.3 / 129.8 mV (0.1 to 3 mA in 100 ns; worst fast_hot)
+     - CI
+   * - settling to within 1% after that step, typical
+     - 71 us
+     - 109 us
+     - DS
+   * - line transient, VIN 2.0 to 3.3 V and back in 10 us, half load, typical
+     - +224 / -139 mV
+     - +28 / -31 mV
+     - DS
+   * - supply rejection at 1, 10 and 100 kHz, full load, typical
+     - 41.9, 24.1, 15.6 dB
+     - 44.5, 34.5, 20.8 dB
+     - DS
+   * - output noise, 10 Hz to 100 kHz, half load, typical
+     - 95 uV rms
+     - 156 uV rms
+     - DS
+   * - output noise density at 1 kHz and 10 kHz
+     - 865 and 400 nV/sqrt(Hz)
+     - 1091 and 606 nV/sqrt(Hz)
+     - DS
 
-Over 30 fixed-seed mismatch samples at typical and both supply ends, settled
-VCORE stays between 1.191 and 1.219 V. The low-range step over the same samples
-is much less even (doc/crossings.rst).
+The settling time after a step is set by the slow loop. The fast loop catches
+the step within about 1 us and leaves VCORE about 35 mV low (high range), and
+the amplifier then moves VAMP back at its own bandwidth.
+
+The low range does not hold VCORE through a fast rise of the battery. With 25 uA
+of load and 1 nF, nothing but the load discharges VCORE, and the small pass
+segment's gate (1.4 Mohm to VIN) follows a 1.3 V step in 10 us only slowly, so
+VCORE rises by 224 mV. The specification has no line-transient row. A core that
+sleeps across such a battery step needs a slower edge or more load.
+
+Noise comes from ``.noise`` only, because ngspice's devices are silent in a
+transient. The amplifier makes about 69% of the output noise at 1 kHz in both
+ranges, the divider 9 to 14% and the bias 6 to 20%. The rhigh resistors do make
+noise in these runs (24 uV rms of the total, 328 nV/sqrt(Hz) from the divider
+at 1 kHz, which agrees with 4kT times its resistance and a closed-loop gain of
+2), and none of the 5,822 noise sources reads negative.
+
+.. image:: plots/load_steps.png
+.. image:: plots/noise.png
 
 Start-up, range change and overload
 -----------------------------------
 
 VCORE enters 1.14 to 1.26 V and stays there 151 us after EN at typical, and
-within 192 us at every corner and both supply ends. EN is a VIN-domain input.
-The range inputs are held low by the level shifters while VCORE is absent, so
-the regulator always starts in the low range.
+within 192 us at every corner and both supply ends (CI). EN is a VIN-domain
+input. The range inputs are held low by the level shifters while VCORE is
+absent, so the regulator always starts in the low range.
 
-A range change at 50 uA moves VCORE by 54 mV at typical with the sequencer at
-1 MHz and by 57 mV at fast_hot at 20 MHz, but by 71 to 72 mV at slow_cold at
-either clock, above the 60 mV that the specification allows. The 20 MHz run at
-typical stopped in the simulator (d_cosim's time reversal). doc/failures.rst
-has the cause, and both rows are pending.
+A range change at 50 uA, climb and descent, with the sequencer in the loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK
+     - typical
+     - slow_cold
+     - fast_hot
+     - view, run
+   * - 20 MHz
+     - no value (simulator stopped)
+     - 71.3 mV
+     - 56.7 mV
+     - extracted core, CI
+   * - 1 MHz
+     - 54.2 mV
+     - 71.8 mV
+     - 48.4 mV
+     - extracted core, CI
+   * - 20 MHz
+     - 58.6 mV
+     - 64.3 mV
+     - 62.2 mV
+     - model, CI (model bench)
+
+The specification allows 60 mV. The range change misses it at slow_cold, so
+both range-change rows are pending (doc/failures.rst has the cause and the
+attempts). The 20 MHz run at typical stops in ngspice's co-simulation of the
+sequencer with a time reversal in the Icarus shim, so it gives no value.
 
 A short on VCORE (2 ohm through a wide switch) held for 1 ms does not wind up
-the slow loop: after release VCORE rises at the amplifier's slew rate and peaks
-at 1.201 V at worst, in either range and at every corner.
+the slow loop. After release VCORE rises at the amplifier's slew rate and peaks
+at 1.201 V at worst, in either range and at every corner (CI).
 
+.. image:: plots/range_change.png
 .. image:: plots/startup.png
 .. image:: plots/scenario.png
-.. image:: plots/load_steps.png
 
 Stability
 ---------
+
+Worst phase margins, extracted core (CI):
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +174,132 @@ Stability
 The worst cases run over both ranges, 0, 3, 10, 30 and 100% of full load, and
 the sequencer's hand-over states, at every corner. With 100 pF a transient at
 rest and after a tenth-of-full-load step leaves at most 0.24 mV peak to peak
-late in its window, so nothing rings on. The margins at 100 pF and 1 nF are
-close to the 45 degree limit on the extracted core (they were 47.3 and 46.4 degrees
-on the schematic).
+late in its window, so nothing rings on.
 
 .. image:: plots/fast_loop.png
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - domain
+     - function
+   * - VIN, VSS
+     - supply
+     -
+     - battery 2.0 to 3.3 V, ground
+   * - VCORE
+     - output
+     -
+     - 1.2 V
+   * - VSNS
+     - input
+     -
+     - sense, tied to VCORE at the load
+   * - VREF, IBIAS
+     - input
+     -
+     - 0.6 V reference, 100 nA bias current
+   * - EN
+     - input
+     - VIN
+     - enable
+   * - CLK
+     - input
+     - VCORE
+     - 1 to 20 MHz
+   * - RST_N
+     - input
+     - VCORE
+     - asynchronous reset to the low range
+   * - RANGE_REQ
+     - input
+     - VCORE
+     - 1 asks for the high range
+   * - RANGE_ACK
+     - output
+     - VCORE
+     - high once the large segment alone drives VCORE; falls first on a descent
+   * - RANGE_BUSY
+     - output
+     - VCORE
+     - high while a wait runs or the outputs differ from RANGE_REQ, its first
+       flop or the synchronised request; CLK may stop only while it is low
+
+Sequencer timing
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - cycles
+     - at 20 MHz
+     - at 1 MHz
+   * - RANGE_REQ to the first output change (synchroniser)
+     - 2 to 3
+     - 100 to 150 ns
+     - 2 to 3 us
+   * - BIAS_HI to SEGL_EN (climb)
+     - 200
+     - 10 us
+     - 200 us
+   * - SEGL_EN to SEGS_OFF and RANGE_ACK (climb)
+     - 100
+     - 5 us
+     - 100 us
+   * - SEGS_OFF and RANGE_ACK low to SEGL_EN low (descent)
+     - 100
+     - 5 us
+     - 100 us
+   * - SEGL_EN low to BIAS_HI low (descent)
+     - 200
+     - 10 us
+     - 200 us
+
+The waits at 20 MHz are measured by the sequencer's testbench (CI, seq_bench:
+10.000, 5.000, 5.000 and 10.000 us), which also checks every output against a
+cycle model of the sequence, RANGE_BUSY against its definition, and the routed
+netlist against the RTL (0 failures, 0 unknown outputs, 0 mismatches).
+
+Through the stock OpenROAD flow on sg13g2_stdcell, the sequencer is 77 cells
+(1,265 um2 of cells, 9,347 um2 of die) with 0 route violations, 18.5 ns of setup
+slack at the slow corner and 0.13 ns of hold slack at the fast corner, with a
+5% derate (CI, flow).
+
+Real-number model
+-----------------
+
+The model's high-range undershoot against the extracted core's, each at its
+own corner (CI, model bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model
+     - extracted core
+     - difference
+   * - typical
+     - 94.5 mV
+     - 100.3 mV
+     - 5.8%
+   * - slow_cold
+     - 84.0 mV
+     - 88.2 mV
+     - 4.7%
+   * - fast_hot
+     - 115.0 mV
+     - 129.8 mV
+     - 11.4%
+
+The model's low-range step is 47.8 mV at typical against 41.2 mV on the
+extracted core. Its long records (a 1 ms activity trace and supply rejection
+across frequency) are in doc/model_records.rst.
 
 Area
 ----
@@ -113,19 +325,11 @@ signoff's LVS run (bounding box of each cell):
    * - drawn core, sum
      - 83,100
 
-The pass segments, divider and level shifters are not drawn yet, and the 1 nF
+The pass segments, divider and level shifters are not drawn, and the 1 nF
 decoupling (about 0.67 mm2 of cap_cmim) is the chip's, outside the macro.
 
 .. image:: plots/layout_gyrail_ea.png
 .. image:: plots/layout_gyrail_gdrv.png
 
-Not characterised yet
----------------------
-
-Output noise (from .noise only) and the settling, regulation and supply
-rejection figures across frequency are not run yet. Supply rejection at 10 kHz in
-the high range is 31.5 to 34.5 dB against the specification's 40 dB stretch
-goal.
-
-The curves are drawn by ``scripts/plots.py`` from the run's waveforms, and the
-layout pictures by ``make layout-plots``.
+The curves are drawn by ``scripts/plots.py`` from the CI run's waveforms and
+the DS run's noise spectra, and the layout pictures by ``make layout-plots``.

@@ -91,7 +91,9 @@ First review
      - minor
      - The waits are 200, 100 and 200 cycles, 10, 5 and 10 us at 20 MHz, and the
        benches run the sequencer at 20 MHz.
-     - ``benches/blocks/seq.sp`` measures 10, 5 and 10 us; ``range_change``.
+     - ``benches/blocks/seq.sp`` measures 10, 5 and 10 us; ``seq_bench`` measures
+       10.000, 5.000, 5.000 and 10.000 us at 20 MHz in every CI run, and the
+       flow signs the sequencer off at 20 MHz; ``range_change``.
    * - 8
      - The amplifier shared VBN with MCM1, so its current scaled with the FVF's.
      - minor

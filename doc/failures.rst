@@ -243,3 +243,48 @@ shell's timescale unit raised from 1 ns to 10 ns stopped with the same message
 at the same time, so the shim's tolerance does not follow the module's unit.
 The 1 MHz run of the same bench at typical finishes (54.2 mV). The row stays
 pending with its slow_cold figure, which misses the limit in any case.
+
+Model's fast nodes
+------------------
+
+The real-number model first treated F, D, NI and the pass gates as current lags
+with a time constant from gm at the present current. A node that started from
+zero current then never rose. Taking gm at the larger of the present and target
+currents made the fast loop too quick (73.9 mV of high-range undershoot against
+100.3 mV on the extracted core, 26% off). Integrating each node's voltage
+instead, with an exponential step about the present operating point, gives
+94.5 mV (5.8%). The amplifier's output resistance at slow_cold first came from a
+DC sweep of VAMP whose every point fell back to a transient operating point; it
+now comes from the real part of the output admittance at 1 kHz, and the deck
+takes 22 s.
+
+Low-range line transient
+------------------------
+
+VIN rising from 2.0 to 3.3 V in 10 us at 25 uA lifts VCORE by 224 mV (DS run of
+the datasheet, extracted core, typical); the high range moves 28 mV. Only the
+load discharges VCORE in the low range, and the small segment's gate follows
+VIN through its 1.4 Mohm RG. No row of the specification covers a line
+transient, and the circuit is unchanged. It is written in the datasheet.
+
+Bench faults found while adding the datasheet benches
+-----------------------------------------------------
+
+stability.sp and ringing.sp set the latch state parameters before including the
+harness, whose defaults came later and won, so their nodesets asked for the low
+range even in high-range cases. The operating points still found the state that
+the inputs set (the 1 nF, high-range, no-load margin is 45.62 deg before and
+after), and both decks now set the parameters after the harness. The undershoot
+benches' windows are too short for 1% settling (VCORE is still 37 mV low 40 us
+after the high-range step), so settling has its own 400 us bench.
+
+Tool faults met
+---------------
+
+Icarus 13 miscounts ``$countones`` of an expression (6 for an all-zero XOR of
+three bits), so the sequencer's testbench spells out its one-hot test; the
+model's testbench avoids ``iff`` and ``edge`` as names and string compares in
+procedural code. ngspice 45 writes wrong totals for OSDI devices in the
+integrated noise plot and mislabels some sources in ``print all``, so the noise
+measurement reads an ASCII raw file by index, sums the sources itself and checks
+them against ngspice's total within 1%.
