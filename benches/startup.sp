@@ -4,10 +4,9 @@
 
 xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB gyrail
 
-* Everything is off before enable; these nodesets name that state, so the
-* operating point converges on it directly instead of stepping sources.
-.nodeset v(VCORE)=0 v(VFB)=0 v(xdut.vamp)=0 v(xdut.f)=0 v(xdut.d)={vdd} v(xdut.pg_s)={vdd} v(xdut.pg_l)={vdd}
-.nodeset v(xdut.vbn)=0 v(xdut.vbnc)=0 v(xdut.vbna)=0 v(xdut.vbc)=0 v(xdut.vbp)={vdd} v(xdut.vbpc)={vdd}
+* The run starts from a discharged chip with the battery connected at t = 0
+* (uic, no operating point), because an operating point of the off state only
+* converged through ngspice's transient fallback.
 
 * enable, VIN domain, 1 us edge at 10 us
 ven ens 0 pwl(0 0 10u 0 11u {vdd})
@@ -25,7 +24,7 @@ xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 .control
 set num_threads=1
 save v(VCORE)
-tran 50n 900u 0 100n
+tran 50n 900u 0 100n uic
 wrdata vcore.dat v(VCORE)
 echo t_enable 10e-6 > params.txt
 .endc

@@ -275,14 +275,16 @@ that the README names.
        event (the start-up bench starts disabled, so its rows judge the settled
        VCORE instead); the top has the break
        points VFBE and VFBD as ports and every bench, stability included,
-       instantiates it; the start-up deck has nodesets for the off state; the
+       instantiates it; the start-up deck starts from a discharged chip with no
+       operating point; the
        level shifters run at ss, -40 C and 3.3 V; ``measure.py`` has a test past
        -180 degrees; the planted patch is made against the current top and a
        test applies every patch with no fuzz.
      - ``tests/test_measure.py``, ``tests/test_faults.py``; the level-shifter
-       run is in doc/crossings.rst. Not met: signoff still notes a transient
-       fallback in the operating points of the start-up, scenario and DC
-       benches (doc/failures.rst).
+       run is in doc/crossings.rst; ``startup`` at every corner. The scenario
+       and DC benches' operating points still converge through ngspice's
+       transient fallback; the scenario's VFB check and the DC rows judge the
+       state they reach (doc/failures.rst).
    * - C9
      - The fixed low-range items already total about 2 uA, so the 1.5 uA stretch
        is out of reach.

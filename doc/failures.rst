@@ -196,6 +196,15 @@ VIN, the bias rails off), and the latches are set by the harness, but the
 stepping notes remain, and the item is on the pending list. The transient that follows starts from the converged
 state, and the wake-up figures did not move (149 us at typical).
 
+The deck now skips the operating point (``uic``): every node starts at 0 V with
+the battery connected at t = 0, which is the state of a chip that has just been
+powered, and EN rises at 10 us. Nothing converges by stepping any more, the
+level shifters settle in the low range that their inputs ask for, and the wake
+time at typical moved from 151.5 to 157.2 us (signoff sim on the extracted
+core). The scenario and DC benches must start regulating, so they keep their
+operating points; the scenario's VFB check and the DC rows' settled VCORE judge
+the state those reach.
+
 Range change on the extracted core
 ----------------------------------
 
