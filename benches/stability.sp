@@ -4,11 +4,10 @@
 * handover 2 adds the large segment's driver (1/1/0); both in the low range's load
 
 .include cells/gyrail.spice
-.include benches/harness.inc
-* the latches in the state that the range inputs ask for, set after the harness's
-* defaults; the expressions are written out because a .param built on handover
-* would keep its default
+* the latches in the state that the range inputs ask for; the expressions are
+* written out because a .param built on handover would keep its default
 .param range_bias={max(hirange,min(handover,1))} range_segl={max(hirange,handover>1.5?1:0)} range_soff={hirange}
+.include benches/harness.inc
 
 * the regulator, with the slow loop broken between VFBE and VFBD
 xdut VIN 0 VCORE SNSIN VREF IBIAS VIN BIAS_HI SEGL_EN SEGS_OFF FBE FBX gyrail

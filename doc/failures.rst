@@ -282,8 +282,14 @@ Bench faults found while adding the datasheet benches
 stability.sp and ringing.sp set the latch state parameters before including the
 harness, whose defaults came later and won, so their nodesets asked for the low
 range even in high-range cases. The operating points still found the state that
-the inputs set (the 1 nF, high-range, no-load margin is 45.62 deg before and
-after), and both decks now set the parameters after the harness. The undershoot
+the inputs set (the 1 nF, high-range, no-load margin is 45.62 deg either way).
+ringing.sp now sets them after the harness. In stability.sp the same change sent
+three cases of hand-over state 1/1/0 at slow_cold and no load (100 pF, 1 nF,
+4.7 nF) to an operating point with the slow loop dead (loop gain at most 0.02,
+so the measurement stopped with no value) in the CI run of commit 8efb150, so
+stability.sp keeps its former order, with which every one of its 126 cases
+regulates and gives a margin. Its own nodesets for PG_L follow hirange, not
+SEGL_EN, which is the likely reason; it was not pursued further. The undershoot
 benches' windows are too short for 1% settling (VCORE is still 37 mV low 40 us
 after the high-range step), so settling has its own 400 us bench.
 
