@@ -43,6 +43,24 @@ A 10 mV sine on VIN at each frequency, in the high range at 3 mA.
 
 .. record psrr begins
 
-Not run yet.
+Run of ``python3 benches/model.py --record psrr`` (typical corner, VIN 3.0 V with 10 mV of ripple, high range at 3 mA), view: the real-number model (model/gyrail_model.sv with the typical parameters it commits). Rejection is the ripple on VIN over the ripple on VCORE, from a lock-in over whole periods.
+
+=============  =============
+frequency, Hz  rejection, dB
+=============  =============
+100            35.2
+1000           15.7
+10000          9.3
+100000         22.4
+1e+06          7.2
+=============  =============
 
 .. record psrr ends
+
+This record does not agree with the transistors. The extracted core gives 44.5,
+34.5 and 20.8 dB at 1, 10 and 100 kHz in the same case (``make datasheet``,
+typical), 20 to 29 dB more than the model at 1 and 10 kHz, and the model's
+figures do not fall steadily with frequency. The model's path from VIN (the
+pass's output conductance and the gate's tracking of VIN) is not taken from a
+block run, so its supply rejection is not to be used; the datasheet quotes the
+transistors'.
