@@ -298,7 +298,10 @@ own corner (CI, model bench):
      - 11.4%
 
 The model's low-range step is 47.8 mV at typical against 41.2 mV on the
-extracted core. Its long records (a 1 ms activity trace and supply rejection
+extracted core.
+
+.. image:: plots/model_step.png
+ Its long records (a 1 ms activity trace and supply rejection
 across frequency) are in doc/model_records.rst.
 
 Area

@@ -105,6 +105,22 @@ def noise(folder):
     save(figure, "noise.png")
 
 
+def model_step(folder):
+    run = os.path.join(folder, "spec", "model", "typical")
+    with open(os.path.join(run, "model_step_high.log")) as handle:
+        model_step_at = float(next(line.split("=")[1] for line in handle if line.startswith("t_step")))
+    figure, axes = plt.subplots(figsize=(6, 3))
+    for name, step_at, label in (("vcore.dat", 20e-6, "extracted core"),
+                                 ("model_step_high.dat", model_step_at, "real-number model")):
+        times, vcore = measure.read_wave(os.path.join(run, name))
+        picked = [((t - step_at) * 1e6, v) for t, v in zip(times, vcore) if -1e-6 <= t - step_at <= 10e-6]
+        axes.plot([p[0] for p in picked], [p[1] for p in picked], label=label)
+    axes.set(xlabel="time after the step (us)", ylabel="VCORE (V)",
+             title="0.1 to 3 mA in 100 ns, high range, 1 nF (typical)")
+    axes.legend(fontsize=7)
+    save(figure, "model_step.png")
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else "build/signoff/gyrail"
     datasheet = argv[2] if len(argv) > 2 else "build/datasheet"
@@ -113,6 +129,7 @@ def main(argv):
     scenario(folder)
     loop_gain(folder)
     range_change(folder)
+    model_step(folder)
     noise(datasheet)
     return 0
 

@@ -33,7 +33,8 @@ def limits():
                     bound.append(f">= {spec['min']:g}")
                 if "max" in spec:
                     bound.append(f"<= {spec['max']:g}")
-                found[spec["name"]] = (" and ".join(bound), spec.get("stretch", False))
+                found[spec["name"]] = (" and ".join(bound), spec.get("stretch", False),
+                                       spec["figure"].split(".")[0])
     return found
 
 
@@ -44,8 +45,17 @@ def drawn_cells():
         return [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
 
 
-def view(netlist, drawn):
+COMMAND_VIEWS = {
+    "model": "model against the extracted core",
+    "seq_bench": "RTL and routed netlist in Icarus, around the model",
+    "flow": "routed layout, OpenROAD",
+}
+
+
+def view(netlist, drawn, bench=""):
     """signoff names a run 'schematic' while any cell in it is undrawn; say which part is extracted."""
+    if bench in COMMAND_VIEWS:
+        return COMMAND_VIEWS[bench]
     if netlist == "schematic" and drawn:
         return "extracted core, schematic pass, divider and level shifters"
     return netlist
@@ -57,7 +67,7 @@ def results_table(items, values):
     lines = ["| row | limit | typical | worst | where | view | status |", "|---|---|---|---|---|---|---|"]
     for item in items:
         name = item["name"]
-        bound, stretch = bounds.get(name, ("", False))
+        bound, stretch, bench = bounds.get(name, ("", False, ""))
         runs = values.get(name, [])
         if not runs:
             missing = "not built yet" if "there is no [[bench]]" in item["text"] else "no value"
@@ -73,7 +83,7 @@ def results_table(items, values):
         if typical:
             low, high = min(typical), max(typical)
             shown = f"{low:.4g} {unit}" if low == high else f"{low:.4g} to {high:.4g} {unit}"
-        lines.append(f"| {name} | {bound} {unit} | {shown} | {worst} | {where} | {view(runs[0][3], drawn)} | {status} |")
+        lines.append(f"| {name} | {bound} {unit} | {shown} | {worst} | {where} | {view(runs[0][3], drawn, bench)} | {status} |")
     return "\n".join(lines)
 
 
