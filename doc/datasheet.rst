@@ -9,7 +9,7 @@ the core asks.
 Each figure names the run that made it and its view:
 
 - **CI** is ``signoff run signoff/gyrail.toml`` in the CI run that the README
-  names (commit 8efb150, 2026-12-24).
+  names (commit c66f6d1, 2026-12-24).
 - **DS** is ``make datasheet`` at commit 359f16d (the same cells), the benches
   that no row reads, at typical only.
 - **extracted core** simulates the extracted netlists of the five drawn blocks
@@ -106,9 +106,9 @@ at 1 kHz, which agrees with 4kT times its resistance and a closed-loop gain of
 Start-up, range change and overload
 -----------------------------------
 
-VCORE enters 1.14 to 1.26 V and stays there 151 us after EN at typical, and
-within 192 us at every corner and both supply ends (CI). EN is a VIN-domain
-input. The range inputs are held low by the level shifters while VCORE is
+VCORE enters 1.14 to 1.26 V and stays there 159 us after EN at typical, and
+within 214 us at every corner and both supply ends (CI, from a discharged chip
+with the battery connected 10 us before EN). EN is a VIN-domain input. The range inputs are held low by the level shifters while VCORE is
 absent, so the regulator always starts in the low range.
 
 A range change at 50 uA, climb and descent, with the sequencer in the loop:
@@ -129,7 +129,7 @@ A range change at 50 uA, climb and descent, with the sequencer in the loop:
    * - 1 MHz
      - 54.2 mV
      - 71.8 mV
-     - 48.4 mV
+     - 56.7 mV
      - extracted core, CI
    * - 20 MHz
      - 58.6 mV

@@ -200,7 +200,7 @@ The deck now skips the operating point (``uic``): every node starts at 0 V with
 the battery connected at t = 0, which is the state of a chip that has just been
 powered, and EN rises at 10 us. Nothing converges by stepping any more, the
 level shifters settle in the low range that their inputs ask for, and the wake
-time at typical moved from 151.5 to 157.2 us (signoff sim on the extracted
+time at typical moved from 151.5 to 159.3 us (CI run of commit c66f6d1, extracted
 core). The scenario and DC benches must start regulating, so they keep their
 operating points; the scenario's VFB check and the DC rows' settled VCORE judge
 the state those reach.

@@ -96,9 +96,11 @@ def times_table(folder):
             continue
         spans = []
         for run in os.listdir(path):
-            deck, log = os.path.join(path, run, "run.sp"), os.path.join(path, run, "run.log")
-            if os.path.isfile(deck) and os.path.isfile(log):
-                spans.append(os.path.getmtime(log) - os.path.getmtime(deck))
+            for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+                first, last = os.path.join(path, run, start), os.path.join(path, run, end)
+                if os.path.isfile(first) and os.path.isfile(last):
+                    spans.append(os.path.getmtime(last) - os.path.getmtime(first))
+                    break
         if spans:
             lines.append(f"| {bench} | {len(spans)} | {max(spans):.0f} | {sum(spans):.0f} |")
     return "\n".join(lines)

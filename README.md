@@ -147,22 +147,25 @@ across frequency) run on the model alone and are kept in doc/model_records.rst.
 ## Results
 
 Every figure below comes from the CI run of `bash .ci/run` on 2026-12-24 in a
-fresh clone of commit 50b778a on 8 cores, whose `signoff run
+fresh clone of commit c66f6d1 on 8 cores, whose `signoff run
 signoff/gyrail.toml` ended SIGNOFF OPEN (every failure is on the pending list)
 and whose five block configurations ended SIGNOFF PASS. The regulator's rows
 simulate the extracted netlists of the five drawn blocks with the schematic pass
 segments, divider and level shifters ("extracted core" in the view column;
 signoff itself labels such runs "schematic" because three blocks are not drawn).
-"typical" is the typical corner (its sweeps, where the row has them), "worst" is
-the worst over the three corners, their sweeps and, for the mismatch rows, 30
-fixed-seed samples. The rows from vsg_step on are the project's own. The tables
-were printed by `scripts/results.py` from that run's report.
+model_agreement compares the real-number model with that view at each corner,
+the sequencer's rows come from its Icarus testbench (RTL and routed netlist),
+and the flow's from the routed layout. "typical" is the typical corner (its
+sweeps, where the row has them), "worst" is the worst over the three corners,
+their sweeps and, for the mismatch rows, 30 fixed-seed samples. The rows from
+vsg_step on are the project's own. The tables were printed by
+`scripts/results.py` from that run's report.
 
 | row | limit | typical | worst | where | view | status |
 |---|---|---|---|---|---|---|
 | function_typical | >= 1.14 and <= 1.26 V | 1.2 V | 1.20004 V | typical | extracted core, schematic pass, divider and level shifters | met |
 | function_corners | <= 60 mV | 29.32 mV | 41.5869 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
-| startup_wake | <= 500 us | 151.5 us | 181.635 us | fast_hot | extracted core, schematic pass, divider and level shifters | met |
+| startup_wake | <= 500 us | 159.3 us | 214.064 us | fast_hot | extracted core, schematic pass, divider and level shifters | met |
 | vcore_min | >= 1.14 V | 1.2 to 1.2 V | 1.2 V | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
 | vcore_max | <= 1.26 V | 1.2 to 1.201 V | 1.20137 V | fast_hot vdd=3.3 | extracted core, schematic pass, divider and level shifters | met |
 | vcore_min_mismatch | >= 1.14 V |  | 1.19106 V | typical vdd=2.0 sample 5 | extracted core, schematic pass, divider and level shifters | met |
@@ -174,12 +177,12 @@ were printed by `scripts/results.py` from that run's report.
 | pm_fast | >= 45 deg | 46.65 to 89.54 deg | 46.6469 deg | typical cload=1e-10 hirange=0 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
 | pm_slow | >= 45 deg | 83.93 to 89.18 deg | 80.1715 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
 | range_change | <= 60 | | | | | no value |
-| model_agreement | <= 25 | | | | | not built yet |
-| seq_bench | <= 0 | | | | | not built yet |
-| seq_reset | <= 0 | | | | | not built yet |
-| flow_route | <= 0 | | | | | not built yet |
-| flow_setup | >= 0 | | | | | not built yet |
-| flow_hold | >= 0 | | | | | not built yet |
+| model_agreement | <= 25 % | 5.821 % | 11.36 % | fast_hot | model against the extracted core | met |
+| seq_bench | <= 0  | 0  | 0 | typical | RTL and routed netlist in Icarus, around the model | met |
+| seq_reset | <= 0  | 0  | 0 | typical | RTL and routed netlist in Icarus, around the model | met |
+| flow_route | <= 0  | 0  | 0 | typical | routed layout, OpenROAD | met |
+| flow_setup | >= 0 ns | 18.47 ns | 18.47177 ns | typical | routed layout, OpenROAD | met |
+| flow_hold | >= 0 ns | 0.1303 ns | 0.130278 ns | typical | routed layout, OpenROAD | met |
 | vsg_step | <= 20 mV | 44.13 mV | 61.648 mV | slow_cold | extracted core, schematic pass, divider and level shifters | missed |
 | pm_fast_midload | >= 45 deg | 47.61 to 91.58 deg | 47.6124 deg | typical cload=1e-10 hirange=0 loadfrac=0.03 | extracted core, schematic pass, divider and level shifters | met |
 | pm_slow_midload | >= 45 deg | 85.36 to 89.18 deg | 83.105 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=0.3 | extracted core, schematic pass, divider and level shifters | met |
@@ -190,7 +193,7 @@ were printed by `scripts/results.py` from that run's report.
 | ringing_100p | <= 2 mV | 0.04114 to 0.1468 mV | 0.243032 mV | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
 | range_change_1mhz | <= 60 mV | 54.24 mV | 71.7781 mV | slow_cold seq_clk=1000000.0 | extracted core, schematic pass, divider and level shifters | missed |
 | windup | <= 1.32 V | 1.2 to 1.201 V | 1.20095 V | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
-| startup_wake_low_supply | <= 500 us | 159.2 us | 192.183 us | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
+| startup_wake_low_supply | <= 500 us | 159.1 us | 192.077 us | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
 | undershoot_low_low_supply | <= 75 mV | 60.33 mV | 69.587 mV | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
 
 Three rows miss. vsg_step is the low range's own load regulation, and the range
@@ -200,7 +203,17 @@ doc/failures.rst. The range change at typical and 20 MHz gave no value, because
 ngspice's d_cosim stopped with a time reversal in the Icarus shim (also listed).
 The stretch rows are printed and gate nothing: supply rejection at 10 kHz is
 31.5 to 34.5 dB against 40, and the low-range quiescent current is 3.5 to 3.9 uA
-against 1.5.
+against 1.5. The three planted faults were caught: the swapped amplifier inputs
+by function_typical, the large pass segment at half width by undershoot_high
+(223 to 1585 mV) and the short hand-over wait in the sequencer by seq_bench
+(3256 failures).
+
+The model agrees with the extracted core's high-range undershoot within 5.8%
+(typical), 4.7% (slow_cold) and 11.4% (fast_hot). The sequencer's testbench
+measured the waits at 20 MHz as 10.000, 5.000, 5.000 and 10.000 us, and the
+routed netlist matched the RTL on every one of 8,269 clock cycles. The routed
+sequencer is 77 cells with 18.47 ns of setup slack at the slow corner and
+0.13 ns of hold slack at the fast one.
 
 Each drawn block's own configuration holds it to one row on its extracted
 netlist, at the three corners:
@@ -217,27 +230,29 @@ The drawn core is 83,100 um2 in all. Each block's figures come from its own
 `signoff run signoff/gyrail_NAME.toml` in the same CI run; the planted layout
 fault (the FVF's HI_H inverter moved into its PMOS well) was caught by DRC.
 
-Each bench's time in that run, as the wall time of each ngspice run on its own
-core (from the run folders' file times):
+Each bench's time in that run, as the wall time of each run on its own core
+(from the run folders' file times):
 
 | bench | runs | longest run, s | all runs, s |
 |---|---|---|---|
-| dc_accuracy | 69 | 93 | 2412 |
+| dc_accuracy | 69 | 88 | 2133 |
+| flow | 1 | 86 | 86 |
 | iq | 3 | 42 | 91 |
-| psrr | 3 | 10 | 16 |
-| range_change | 6 | 490 | 1475 |
-| ringing | 6 | 248 | 997 |
-| scenario | 3 | 934 | 1323 |
-| stability | 126 | 38 | 1916 |
-| startup | 6 | 135 | 501 |
-| undershoot_high | 3 | 65 | 131 |
-| undershoot_low | 6 | 47 | 175 |
-| windup | 6 | 151 | 598 |
+| model | 3 | 340 | 742 |
+| psrr | 3 | 15 | 26 |
+| range_change | 6 | 510 | 1465 |
+| ringing | 6 | 259 | 1115 |
+| scenario | 3 | 886 | 1201 |
+| seq_bench | 1 | 188 | 188 |
+| stability | 126 | 37 | 1864 |
+| startup | 6 | 55 | 314 |
+| undershoot_high | 3 | 58 | 125 |
+| undershoot_low | 6 | 39 | 153 |
+| windup | 6 | 153 | 628 |
 
-The regulator's configuration took 24 minutes on 8 cores (about 2.7 hours of
-CPU), and the whole of `.ci/run` 27 minutes, inside the 30-minute aim. The
-extracted netlists make the long transients three to ten times slower than the
-schematic's did.
+The regulator's configuration took 24 minutes on 8 cores, its faults 3 minutes,
+and the whole of `.ci/run` 28.5 minutes, inside the 30-minute aim. The datasheet
+(doc/datasheet.rst) adds the figures that no row reads, from `make datasheet`.
 
 ## Use
 
