@@ -207,14 +207,14 @@ def check_log(log):
             raise ModelError(f"{log}: {bad}")
 
 
-def expand(path, seen=()):
+def expand(path):
     """A deck's text with its project includes inlined, the analog top and harness included."""
     lines = []
     with open(path) as handle:
         for line in handle:
             match = re.match(r"^\.include\s+(\S+)", line.strip(), re.I)
             if match and not os.path.isabs(match.group(1)):
-                lines.append(expand(os.path.join(ROOT, match.group(1)), seen + (path,)))
+                lines.append(expand(os.path.join(ROOT, match.group(1))))
             else:
                 lines.append(line.rstrip("\n"))
     return "\n".join(lines)
@@ -426,11 +426,8 @@ def main():
     ibias = float(os.environ.get("SIGNOFF_IBIAS", "1e-7"))
 
     # the extracted regulator's step runs while the blocks are simulated
-    step_deck = os.path.join(folder, "undershoot_high.sp")
-    body = expand(os.path.join(ROOT, "benches", "undershoot_high.sp"))
-    title, rest = body.split("\n", 1)
-    with open(step_deck, "w") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n")
+    step_deck = write_deck(folder, "undershoot_high", expand(os.path.join(ROOT, "benches", "undershoot_high.sp")),
+                           header, netlist)
     transistor = start_ngspice(folder, step_deck)
 
     try:
