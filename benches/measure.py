@@ -228,10 +228,21 @@ def bench_startup(folder, params):
 
 
 def bench_step(folder, params):
+    """Undershoot after the load step and, where the deck asks for it, the recovery.
+
+    The recovery is the largest |VCORE - level before the step| from t_recover
+    after the step to the end of the run.
+    """
     times, vcore = read_wave(os.path.join(folder, "vcore.dat"))
     step = params["t_step"]
+    level = settled_level(times, vcore, step - 2e-6, step)
     figure("undershoot_mv", 1e3 * undershoot(times, vcore, step, after=params.get("t_after", 20e-6)))
-    figure("settled_v", settled_level(times, vcore, step - 2e-6, step))
+    figure("settled_v", level)
+    if "t_recover" in params:
+        start = step + params["t_recover"]
+        if start >= times[-1]:
+            raise MeasureError(f"the run ends before the recovery time {start} s")
+        figure("recovery_mv", 1e3 * deviation(times, vcore, start, times[-1], level))
 
 
 def bench_iq(folder, params):
@@ -303,28 +314,29 @@ def bench_range_change(folder, params):
     figure("vcore_dev_down_mv", 1e3 * descent)
 
 
-def read_windows(path):
-    """(start, stop) pairs from `settle START STOP` lines."""
-    windows = []
+def read_windows(path, kinds=("settle",)):
+    """{kind: [(start, stop), ...]} from `KIND START STOP` lines; every kind must appear."""
+    windows = {kind: [] for kind in kinds}
     for number, words in text_rows(path):
         try:
-            if words[0] != "settle" or len(words) != 3:
+            if words[0] not in windows or len(words) != 3:
                 raise ValueError
             start, stop = float(words[1]), float(words[2])
         except ValueError:
             raise MeasureError(f"{path}:{number}: garbled window")
         if stop <= start:
             raise MeasureError(f"{path}:{number}: empty window")
-        windows.append((start, stop))
-    if not windows:
-        raise MeasureError(f"{path}: no windows")
+        windows[words[0]].append((start, stop))
+    for kind, spans in windows.items():
+        if not spans:
+            raise MeasureError(f"{path}: no {kind} windows")
     return windows
 
 
 def bench_scenario(folder, params):
     """Worst settled |VCORE - 1.2 V| over the deck's settled windows."""
     times, vcore = read_wave(os.path.join(folder, "vcore.dat"))
-    windows = read_windows(os.path.join(folder, "windows.txt"))
+    windows = read_windows(os.path.join(folder, "windows.txt"))["settle"]
     figure("vcore_error_mv", 1e3 * worst_error(times, vcore, windows, 1.2))
 
 
@@ -377,23 +389,26 @@ def bench_settling(folder, params):
 
 
 def bench_line(folder, params):
-    """Largest VCORE excursion after the supply's rising and falling edges.
+    """Lowest and highest VCORE through the supply cases, the 1.3 V swings and the 300 mV dips apart.
 
-    Each edge is measured from the level settled in the 2 us before it, over the
-    time up to the next edge or the end.
+    Each window runs from a supply edge to the next load change or the end. The
+    deviation is taken from the level settled in the 2 us before each window.
     """
     times, vcore = read_wave(os.path.join(folder, "vcore.dat"))
-    up, down, end = params["t_up"], params["t_down"], params["t_end"]
-    if not up < down < end <= times[-1] * (1 + 1e-9):
-        raise MeasureError("the edges are out of order or beyond the run")
-    for name, start, stop in (("up", up, down), ("down", down, end)):
-        level = settled_level(times, vcore, start - 2e-6, start)
-        picked = window(times, vcore, start, stop)
-        figure(f"line_{name}_mv", 1e3 * deviation(times, vcore, start, stop, level))
-        figure(f"line_{name}_rise_mv", 1e3 * max(max(picked) - level, 0.0))
-        figure(f"line_{name}_fall_mv", 1e3 * max(level - min(picked), 0.0))
-    shift = settled_level(times, vcore, down - 2e-6, down) - settled_level(times, vcore, up - 2e-6, up)
-    figure("line_shift_mv", 1e3 * shift)
+    windows = read_windows(os.path.join(folder, "windows.txt"), ("step", "dip"))
+    for kind in ("step", "dip"):
+        lows, highs, deviations = [], [], []
+        for start, stop in windows[kind]:
+            if stop > times[-1] * (1 + 1e-9):
+                raise MeasureError(f"the {kind} window up to {stop} s runs past the end of the run")
+            picked = window(times, vcore, start, stop)
+            lows.append(min(picked))
+            highs.append(max(picked))
+            level = settled_level(times, vcore, start - 2e-6, start)
+            deviations.append(deviation(times, vcore, start, stop, level))
+        figure(f"line_{kind}_min_v", min(lows))
+        figure(f"line_{kind}_max_v", max(highs))
+        figure(f"line_{kind}_dev_mv", 1e3 * max(deviations))
 
 
 def bench_regulation(folder, params):

@@ -7,7 +7,8 @@
 xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB gyrail
 * start the operating point from the regulating state; the loops also have a state with VAMP at ground
 .nodeset v(VCORE)=1.2 v(xdut.vamp)=0.45 v(VFB)=0.6
-ven EN 0 {vdd}
+ven ens 0 {vdd}
+ren ens EN 1k
 
 * range inputs from the core's 1.2 V logic
 vbhi bhis 0 {1.2*hirange}

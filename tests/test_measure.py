@@ -207,6 +207,30 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(figures["undershoot_mv"], 80, delta=1)
         self.assertAlmostEqual(figures["settled_v"], 1.2, delta=1e-6)
 
+    def test_undershoot_recovery(self):
+        # 1.2 V, then just after 20 us a 100 mV jump that decays with 10 us: 100 exp(-2) = 13.5 mV at 40 us
+        times = [index * 1e-8 for index in range(6001)]
+        for sign in (-1, 1):
+            values = [1.2 if index <= 2000 else 1.2 + sign * 0.1 * math.exp(-(t - 20e-6) / 10e-6)
+                      for index, t in enumerate(times)]
+            write(self.folder, "vcore.dat", zip(times, values))
+            write(self.folder, "params.txt", [("t_step", 20e-6), ("t_after", 40e-6), ("t_recover", 20e-6)])
+            self.regulating(20e-6)
+            code, figures = self.run_bench("undershoot")
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["recovery_mv"], 100 * math.exp(-2), delta=0.05)
+        # a decay of 5 us reads 1.8 mV, so a factor of two in time is caught
+        values = [1.2 if index <= 2000 else 1.2 - 0.1 * math.exp(-(t - 20e-6) / 5e-6) for index, t in enumerate(times)]
+        write(self.folder, "vcore.dat", zip(times, values))
+        self.assertAlmostEqual(self.run_bench("undershoot")[1]["recovery_mv"], 100 * math.exp(-4), delta=0.05)
+        # no recovery figure unless asked for, and none past the run
+        write(self.folder, "params.txt", [("t_step", 20e-6)])
+        self.regulating(20e-6)
+        self.assertNotIn("recovery_mv", self.run_bench("undershoot")[1])
+        write(self.folder, "params.txt", [("t_step", 20e-6), ("t_recover", 50e-6)])
+        self.regulating(20e-6)
+        self.assertEqual(self.run_bench("undershoot")[0], 1)
+
     def test_startup_bench(self):
         times = [index * 1e-6 for index in range(1001)]
         values = [min(1.2, max(0.0, (t - 10e-6) * 1e4)) for t in times]
@@ -549,34 +573,56 @@ class Datasheet(unittest.TestCase):
         self.regulating(20e-6)
         self.assertEqual(self.run_bench("settling")[0], 1)
 
-    def line_wave(self, up_bump, down_bump):
-        times = [index * 1e-6 for index in range(551)]
-        values = [1.2] * 551
-        values[60] += up_bump
-        values[310] += down_bump
+    LINE_WINDOWS = [("step", 50e-6, 450e-6), ("step", 700e-6, 1100e-6), ("dip", 1550e-6, 1950e-6)]
+
+    def line_wave(self, bumps, windows=None, stop=2000):
+        """1.2 V sampled each microsecond, with `bumps` {microsecond: volts} added."""
+        times = [index * 1e-6 for index in range(stop + 1)]
+        values = [1.2] * (stop + 1)
+        for at, bump in bumps.items():
+            values[at] += bump
         write(self.folder, "vcore.dat", zip(times, values))
-        write(self.folder, "params.txt", [("t_up", 50e-6), ("t_down", 300e-6), ("t_end", 550e-6)])
+        write(self.folder, "windows.txt", windows or self.LINE_WINDOWS)
+        write(self.folder, "params.txt", [])
         self.regulating(50e-6)
 
-    def test_line_each_edge_and_sign(self):
-        for up_bump, down_bump in ((0.08, -0.03), (-0.03, 0.08)):
-            self.line_wave(up_bump, down_bump)
-            code, figures = self.run_bench("line")
-            self.assertEqual(code, 0)
-            self.assertAlmostEqual(figures["line_up_mv"], 1e3 * abs(up_bump), delta=1e-6)
-            self.assertAlmostEqual(figures["line_down_mv"], 1e3 * abs(down_bump), delta=1e-6)
-            self.assertAlmostEqual(figures["line_up_rise_mv"], 1e3 * max(up_bump, 0), delta=1e-6)
-            self.assertAlmostEqual(figures["line_up_fall_mv"], 1e3 * max(-up_bump, 0), delta=1e-6)
-            self.assertAlmostEqual(figures["line_down_rise_mv"], 1e3 * max(down_bump, 0), delta=1e-6)
-            self.assertAlmostEqual(figures["line_down_fall_mv"], 1e3 * max(-down_bump, 0), delta=1e-6)
+    def test_line_each_kind_and_sign(self):
+        # a rise in one swing and a fall in the other, and the dip's own pair
+        self.line_wave({60: 0.07, 720: -0.05, 1560: -0.09, 1760: 0.02})
+        code, figures = self.run_bench("line")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["line_step_min_v"], 1.15, delta=1e-9)
+        self.assertAlmostEqual(figures["line_step_max_v"], 1.27, delta=1e-9)
+        self.assertAlmostEqual(figures["line_step_dev_mv"], 70, delta=1e-6)
+        self.assertAlmostEqual(figures["line_dip_min_v"], 1.11, delta=1e-9)
+        self.assertAlmostEqual(figures["line_dip_max_v"], 1.22, delta=1e-9)
+        self.assertAlmostEqual(figures["line_dip_dev_mv"], 90, delta=1e-6)
 
-    def test_line_edges_out_of_order_fail(self):
-        self.line_wave(0.08, -0.03)
-        write(self.folder, "params.txt", [("t_up", 300e-6), ("t_down", 50e-6), ("t_end", 550e-6)])
-        self.regulating(50e-6)
-        self.assertEqual(self.run_bench("line")[0], 1)
-        write(self.folder, "params.txt", [("t_up", 50e-6), ("t_down", 300e-6), ("t_end", 900e-6)])
-        self.regulating(50e-6)
+    def test_line_worst_in_both_orders(self):
+        for bumps in ({100: -0.03, 800: -0.06}, {100: -0.06, 800: -0.03}):
+            for windows in (self.LINE_WINDOWS, self.LINE_WINDOWS[::-1]):
+                self.line_wave(bumps, windows)
+                figures = self.run_bench("line")[1]
+                self.assertAlmostEqual(figures["line_step_min_v"], 1.14, delta=1e-9)
+                self.assertAlmostEqual(figures["line_step_dev_mv"], 60, delta=1e-6)
+
+    def test_line_load_ramps_are_not_counted(self):
+        # a deep dip between the windows, where the load moves, reads nowhere
+        self.line_wave({500: -0.3, 1200: 0.3})
+        figures = self.run_bench("line")[1]
+        self.assertAlmostEqual(figures["line_step_min_v"], 1.2, delta=1e-9)
+        self.assertAlmostEqual(figures["line_dip_max_v"], 1.2, delta=1e-9)
+
+    def test_line_bad_windows_fail(self):
+        # no dip window, a window past the run, an unknown kind, an empty window
+        for windows in ([("step", 50e-6, 450e-6)],
+                        [("step", 50e-6, 450e-6), ("dip", 1550e-6, 2500e-6)],
+                        [("step", 50e-6, 450e-6), ("dip", 1550e-6, 1950e-6), ("ramp", 1e-4, 2e-4)],
+                        [("step", 450e-6, 50e-6), ("dip", 1550e-6, 1950e-6)]):
+            self.line_wave({}, windows)
+            self.assertEqual(self.run_bench("line")[0], 1, windows)
+        self.line_wave({})
+        os.remove(os.path.join(self.folder, "windows.txt"))
         self.assertEqual(self.run_bench("line")[0], 1)
 
     REGULATION = [
