@@ -7,7 +7,7 @@ xbias VIN VSS IBIAS EN HI_H VBN VBNC VBP VBPC VBNA VBC VBNH VBNB VBPB gyrail_bia
 xea VIN VSS VREF VFBE VAMP VBNA VBNC VBP VBPC EN VCORE gyrail_ea
 xfvf VSNS VCORE VAMP F D VBC HI_H VSS gyrail_fvf
 xsink F VSS VBN VBNC VBNH VBNB HI_H gyrail_sink
-xgdrv VIN VSS VCORE D PG_S PG_L SEGL_H SOFF_H HI_H VBP VBC VBPB VBNB gyrail_gdrv
+xgdrv VIN VSS VCORE D F PG_S PG_L SEGL_H SOFF_H HI_H VBP VBC VBN VBPB VBNB gyrail_gdrv
 xpass VIN VCORE PG_S PG_L gyrail_pass
 xdiv VCORE VFBD VSS gyrail_div
 xls VIN VSS VCORE BIAS_HI SEGL_EN SEGS_OFF HI_H SEGL_H SOFF_H VBP gyrail_lshift

@@ -1,5 +1,5 @@
 * gyrail_gdrv: level shift of I2, the common-source gate drivers and CC
-.subckt gyrail_gdrv VIN VSS VCORE D PG_S PG_L SEGL_H SOFF_H HI_H VBP VBC VBPB VBNB
+.subckt gyrail_gdrv VIN VSS VCORE D F PG_S PG_L SEGL_H SOFF_H HI_H VBP VBC VBN VBPB VBNB
 
 * fold load and mirror, k = 3; wide enough that D stays near 0.9 V at 16 uA, 2.0 V
 xmpi D D VIN VIN sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -7,10 +7,11 @@ xmpm1 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=2.04p ps=12.68u pd=
 xmpm2 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmpm3 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* Low-range bleed. The sink draws 200 nA more at F; 175 nA of it comes back in at D
-* here, so MPI carries 25 nA more, and 3 x 25 nA leaves NI again, so the driver
-* still sees 3 I2. Both sources go off in the high range with VBPB and VBNB.
-xbld D VBPB VIN VIN sg13_hv_pmos w=1.75u l=4u as=0.595p ad=0.595p ps=4.18u pd=4.18u
+* Low-range bleed. The sink draws 200 nA more at F and the plate hold 100 nA at D;
+* 275 nA comes back in at D here, so MPI carries 25 nA more, and 3 x 25 nA leaves
+* NI again, so the driver still sees 3 I2. Both sources go off in the high range
+* with VBPB and VBNB.
+xbld D VBPB VIN VIN sg13_hv_pmos w=2.75u l=4u as=0.935p ad=0.935p ps=6.18u pd=6.18u
 xbln NI VBNB VSS VSS sg13_hv_nmos w=0.75u l=4u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * driver input diode: unit, and a 15-unit bank in the high range, so that NI and
@@ -50,14 +51,25 @@ xmpdl PG_L PG_L VIN VIN sg13_hv_pmos w=5.4u l=0.4u as=1.84p ad=1.84p ps=11.5u pd
 * 20 kohm: the gate pole at no load clears the 1 nF crossover
 xrgl VIN PG_L VSS rhigh w=0.5u l=6.8u
 
-* CC, 6.3 pF from VCORE to D: D, NI, PG and the pass invert once, so CC closes a
-* local loop that sets the crossover near 3 MHz at 100 pF. It joins D directly
-* only while the large driver is enabled; otherwise the 550 kohm keeper holds its
-* plate at D's level, because MPI's few uS in the low range would make a bare CC
-* a pole below the 4.7 nF crossover.
+* CC, 6.3 pF from VCORE: D, NI, PG and the pass invert once, so CC closes a
+* local loop that sets the crossover near 3 MHz at 100 pF. Its plate goes to F,
+* MCG2's source, rather than to D, because D sits one VSG below VIN and every
+* supply slope drove CC dVIN/dt into the fold.
 xcc VCORE CCB cap_cmim w=65u l=65u
-* switch in its own well on D: with the bulk on VIN it measured 100 kohm at
-* slow_cold and 2.0 V, a pole near 350 kHz with CC
-xccs CCB SEGLB D D sg13_hv_pmos w=10u l=0.45u ng=2 as=3p ad=3p ps=12u pd=12u
-xcck CCB D VSS rhigh w=0.5u l=187u
+* 10 kohm in series keeps hand-over state 1/1/0 stable
+xccs CCB SEGL_H CCR VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=12u pd=12u
+xccr CCR F VSS rhigh w=0.5u l=3.4u
+
+* Plate hold while the large driver is off: a common-gate copy of MCG2 at
+* 100 nA, sized so that HOLD sits within a few mV of F in state 1/0/0 and the
+* SEGL_H edge kicks little. VBN sets its current, so D's slope does not reach CC.
+xhc D VBC HOLD VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhk HOLD VBN VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhs CCB SEGLB HOLD VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* D's AC load to VIN, 235 kohm through 6.3 pF. In the low range it takes the
+* place of the old keeper from CC into D, which held the margin at 100 pF and no
+* load. It carries no current on supply slopes because D follows VIN.
+xlr D LR VSS rhigh w=0.5u l=80u
+xlc LR VIN cap_cmim w=65u l=65u
 .ends gyrail_gdrv

@@ -8,6 +8,10 @@ vin vin 0 {vdd}
 ibp vbp 0 100n
 xbp vbp vbp vin vin sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vbc vbc 0 1.2
+ibn vin vbn 100n
+xbn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* F held at its high-range level
+vf f 0 0.5
 * the bleed's biases as the bias block leaves them in the high range
 vbpb vbpb vin 0
 vbnb vbnb 0 0
@@ -32,7 +36,7 @@ rsegl segls segl_h 1k
 cpgs pg_s 0 20f
 cpgl pg_l 0 300f
 
-xgdrv vin 0 vcore d pg_s pg_l segl_h soff_h hi_h vbp vbc vbpb vbnb gyrail_gdrv
+xgdrv vin 0 vcore d f pg_s pg_l segl_h soff_h hi_h vbp vbc vbn vbpb vbnb gyrail_gdrv
 
 .control
 set num_threads=1

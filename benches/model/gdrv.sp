@@ -10,7 +10,8 @@ xb1 vin 0 ib1 en vin vbn1 vbnc1 vbp1 vbpc1 vbna1 vbc1 vbnh1 vbnb1 vbpb1 gyrail_b
 vcore1 c1 0 1.2
 idh d1 0 dc 0 ac 0
 vpgl vin pgl1 dc 1.3 ac 0
-xg1 vin 0 c1 d1 pgs1 pgl1 vin vin vin vbp1 vbc1 vbpb1 vbnb1 gyrail_gdrv
+vf1 f1 0 0.5
+xg1 vin 0 c1 d1 f1 pgs1 pgl1 vin vin vin vbp1 vbc1 vbn1 vbpb1 vbnb1 gyrail_gdrv
 
 * low range, PG_S held
 iref2 vin ib2 {ibias}
@@ -18,7 +19,8 @@ xb2 vin 0 ib2 en 0 vbn2 vbnc2 vbp2 vbpc2 vbna2 vbc2 vbnh2 vbnb2 vbpb2 gyrail_bia
 vcore2 c2 0 1.2
 idl d2 0 dc 0
 vpgs vin pgs2 dc 0.9 ac 0
-xg2 vin 0 c2 d2 pgs2 pgl2 0 0 0 vbp2 vbc2 vbpb2 vbnb2 gyrail_gdrv
+vf2 f2 0 0.55
+xg2 vin 0 c2 d2 f2 pgs2 pgl2 0 0 0 vbp2 vbc2 vbn2 vbpb2 vbnb2 gyrail_gdrv
 
 * hand-over state 1/0/0: high bias, small driver, PG_S held
 iref3 vin ib3 {ibias}
@@ -26,7 +28,8 @@ xb3 vin 0 ib3 en vin vbn3 vbnc3 vbp3 vbpc3 vbna3 vbc3 vbnh3 vbnb3 vbpb3 gyrail_b
 vcore3 c3 0 1.2
 idm d3 0 dc 0
 vpgm vin pgs3 dc 0.9
-xg3 vin 0 c3 d3 pgs3 pgl3 0 0 vin vbp3 vbc3 vbpb3 vbnb3 gyrail_gdrv
+vf3 f3 0 0.5
+xg3 vin 0 c3 d3 f3 pgs3 pgl3 0 0 vin vbp3 vbc3 vbn3 vbpb3 vbnb3 gyrail_gdrv
 
 .option method=gear reltol=1e-4 gmin=1e-15
 .control
