@@ -36,11 +36,17 @@ block: rtl check-env
 	scripts/run_deck.sh benches/blocks/$(BLOCK).sp $(or $(CORNER),typical)
 
 # datasheet figures that no row reads, on the extracted core at typical, both ranges
-DATASHEET_BENCHES := noise psrr line_transient settling
+DATASHEET_BENCHES := noise psrr settling
 .PHONY: datasheet
 datasheet: rtl check-env layout
 	signoff sim signoff/gyrail.toml $(DATASHEET_BENCHES) --corner typical --at hirange=0,1 -j 2 --out build/datasheet
 	signoff sim signoff/gyrail.toml regulation --corner typical -j 2 --out build/datasheet_regulation
+
+# 1.3 V supply steps in 1 us at full load, both ranges, every corner: too long for CI;
+# results, failures too, in doc/supply_steps.rst
+.PHONY: supply-steps
+supply-steps: rtl check-env layout
+	signoff sim signoff/gyrail.toml supply_step --at hirange=0,1 -j 6 --out build/supply_steps
 
 # records too long for CI, on the real-number model alone; results in doc/model_records.rst
 .PHONY: model-trace model-psrr

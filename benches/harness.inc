@@ -8,5 +8,11 @@
 .nodeset v(xdut.xls.segl_a)={vdd*(1-range_segl)} v(xdut.xls.segl_b)={vdd*range_segl}
 .nodeset v(xdut.xls.soff_a)={vdd*(1-range_soff)} v(xdut.xls.soff_b)={vdd*range_soff}
 
+* The large driver's source and drain and the MNI bank's source float while
+* their switches are open, and across the extracted driver's many fingers the
+* operating point then failed at slow_cold; these are their levels there.
+.nodeset v(xdut.xgdrv.sl)={0.48*(1-range_segl)} v(xdut.xgdrv.dl)={1.09-0.8*range_segl}
+.nodeset v(xdut.xgdrv.nb)={0.47*(1-range_bias)}
+
 * sense line to the load
 rsns VCORE VSNS 1

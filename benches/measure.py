@@ -201,12 +201,20 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+# The slow loop's gain in regulation is 59 dB or more; an operating point that
+# ngspice reached only through its transient fallback gave 0.4 dB, and a margin.
+MIN_SLOW_GAIN_DB = 40.0
+
+
 def bench_stability(folder, params):
     for loop in ("fast", "slow"):
         freq, tv, ti = read_loop(os.path.join(folder, f"loop_{loop}.dat"))
         gain = [loop_gain(v, i) for v, i in zip(tv, ti)]
+        peak = 20 * math.log10(max(abs(value) for value in gain))
+        if loop == "slow" and peak < MIN_SLOW_GAIN_DB:
+            raise MeasureError(f"slow loop gain peaks at {peak:.1f} dB, under {MIN_SLOW_GAIN_DB:g}: not regulating")
         figure(f"pm_{loop}_deg", phase_margin(freq, gain))
-        figure(f"peak_gain_{loop}_db", 20 * math.log10(max(abs(value) for value in gain)))
+        figure(f"peak_gain_{loop}_db", peak)
 
 
 def bench_startup(folder, params):

@@ -294,11 +294,15 @@ def derive(folder, vdd, ibias):
 
     # D, NI and CC
     _, (v_d0, h0, _) = read_complex(out("drive_ac_low.dat"), 3)
-    freq, (v_d, h, i_cc) = read_complex(out("drive_ac.dat"), 3)
+    freq, (v_d, h, _) = read_complex(out("drive_ac.dat"), 3)
     omega = 2 * math.pi * freq
     y_d = -1 / v_d
-    p["CC"] = abs(i_cc) / (omega * abs(v_d))
-    p["C_D"] = capacitance(y_d, omega) - p["CC"] + wires.get("D", 0.0)
+    p["C_D"] = capacitance(y_d, omega) + wires.get("D", 0.0)
+    # CC and its series path to F (switch and 10 kohm): 1/i = R + 1/(j w CC)
+    freq, (i_cc,) = read_complex(out("cc_ac.dat"), 1)
+    z_cc = 1 / i_cc
+    p["CC"] = 1 / (2 * math.pi * freq * abs(z_cc.imag))
+    p["R_CC"] = abs(z_cc.real)
     freq, (v_d, h, _) = read_complex(out("drive_ac_high.dat"), 3)
     p["TAU_NI"] = driver_pole(h, h0, -1 / v_d, -1 / v_d0, 2 * math.pi * freq)
     p["I_NI_FIT"] = I2_AC
@@ -363,7 +367,7 @@ def derive(folder, vdd, ibias):
         if not math.isfinite(value):
             raise ModelError(f"{key} is {value}")
     for key in ("ROUT_EA_LOW", "ROUT_EA_HIGH", "RG_L", "RG_S", "N_L", "N_S", "GAIN_L_HIGH", "GAIN_S_LOW",
-                "GAIN_S_HIGH", "GM_EA_LOW", "GM_EA_HIGH", "ISRC_EA_LOW", "ISNK_EA_LOW", "C_D", "CC"):
+                "GAIN_S_HIGH", "GM_EA_LOW", "GM_EA_HIGH", "ISRC_EA_LOW", "ISNK_EA_LOW", "C_D", "CC", "R_CC"):
         if p[key] <= 0:
             raise ModelError(f"{key} = {p[key]:g} is not positive")
     return p

@@ -4,7 +4,7 @@
 .subckt gyrail VIN VSS VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFBE VFBD
 
 xbias VIN VSS IBIAS EN HI_H VBN VBNC VBP VBPC VBNA VBC VBNH VBNB VBPB gyrail_bias
-xea VIN VSS VREF VFBE VAMP VBNA VBNC VBP VBPC EN VCORE gyrail_ea
+xea VIN VSS VREF VFBE VAMP VBNA VBNC VBP VBPC EN VCORE SEGL_H gyrail_ea
 xfvf VSNS VCORE VAMP F D VBC HI_H VSS gyrail_fvf
 xsink F VSS VBN VBNC VBNH VBNB HI_H gyrail_sink
 xgdrv VIN VSS VCORE D F PG_S PG_L SEGL_H SOFF_H HI_H VBP VBC VBN VBPB VBNB gyrail_gdrv

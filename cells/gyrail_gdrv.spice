@@ -56,20 +56,28 @@ xrgl VIN PG_L VSS rhigh w=0.5u l=6.8u
 * MCG2's source, rather than to D, because D sits one VSG below VIN and every
 * supply slope drove CC dVIN/dt into the fold.
 xcc VCORE CCB cap_cmim w=65u l=65u
-* 10 kohm in series keeps hand-over state 1/1/0 stable
+* About 6.5 kohm in series: with none, hand-over state 1/1/0 fell to 16 deg;
+* 10 kohm left the extracted core 33 deg at slow_cold, 100 pF and 300 uA, where
+* the wiring on NI and D adds poles inside CC's loop; 5 kohm cost state 1/1/0 at
+* 1 nF (49 deg). Swept on the extracted core.
 xccs CCB SEGL_H CCR VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=12u pd=12u
-xccr CCR F VSS rhigh w=0.5u l=3.4u
+xccr CCR F VSS rhigh w=0.5u l=2.2u
 
 * Plate hold while the large driver is off: a common-gate copy of MCG2 at
-* 100 nA, sized so that HOLD sits within a few mV of F in state 1/0/0 and the
-* SEGL_H edge kicks little. VBN sets its current, so D's slope does not reach CC.
+* 100 nA, so that HOLD sits near F and the SEGL_H edge kicks little. VBN sets its
+* current, so D's slope does not reach CC; VCORE's does, as current into D through
+* xhc, and its 1/gm is CC's series resistance in the low range. At 25 nA the low
+* range's margin at fast_hot, 1 nF and no load was 44.5 deg and undershoot_low
+* at fast_hot and 2.0 V 76.7 mV (extracted); at 100 nA 53.0 deg and 69.9 mV.
 xhc D VBC HOLD VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhk HOLD VBN VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhs CCB SEGLB HOLD VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * D's AC load to VIN, 235 kohm through 6.3 pF. In the low range it takes the
 * place of the old keeper from CC into D, which held the margin at 100 pF and no
-* load. It carries no current on supply slopes because D follows VIN.
+* load. It carries no current on supply slopes because D follows VIN. The
+* resistor sits on D's side and the MIM's bottom plate on VIN, so that neither
+* plate's capacitance to the substrate lands on D.
 xlr D LR VSS rhigh w=0.5u l=80u
 xlc LR VIN cap_cmim w=65u l=65u
 .ends gyrail_gdrv

@@ -270,11 +270,83 @@ takes 22 s.
 Low-range line transient
 ------------------------
 
-VIN rising from 2.0 to 3.3 V in 10 us at 25 uA lifts VCORE by 224 mV (DS run of
-the datasheet, extracted core, typical); the high range moves 28 mV. Only the
-load discharges VCORE in the low range, and the small segment's gate follows
-VIN through its 1.4 Mohm RG. No row of the specification covers a line
-transient, and the circuit is unchanged. It is written in the datasheet.
+VIN rising from 2.0 to 3.3 V in 10 us at 25 uA lifted VCORE by 224 mV (DS run of
+the datasheet, extracted core, typical); the high range moved 28 mV. CC's plate
+hung on D through a 550 kohm keeper, and D sits one VSG below VIN, so every
+supply slope drove CC dVIN/dt into the fold; a 1.3 V step in 1 us in the high
+range took VCORE down to 0.25 V at fast_hot. CC's plate now goes to F through an
+NMOS switch and a resistor in the high range, and to a common-gate copy of MCG2
+(the plate hold) otherwise; D's AC load to VIN is a resistor and a MIM of its
+own. The line_transient rows hold at every corner (README).
+
+CC's series resistor on the extracted core
+------------------------------------------
+
+With CC returned to F through 10 kohm (the schematic study's value), the
+extracted core gave 32.7 deg at slow_cold, 100 pF and 300 uA in the high range
+(58.8 deg with the gate driver's schematic, 69 on the whole schematic). The
+wiring of the drawn gate driver puts about 70 fF on NI and 55 fF on D, and with
+CC's current entering at F both nodes' poles sit inside CC's loop; taking the
+wiring capacitance off NI alone gave 44.9 deg, off D alone 47.3. A sweep of the
+resistor on the extracted core over ten worst cases (scratch runs of the
+stability deck): 10 kohm 32.7 deg worst, 8.2 kohm 42.4, 7 kohm 51.7, 5.9 kohm
+51.2, 5 kohm 49.0 (hand-over state 1/1/0 at 1 nF, slow_cold), 2.5 kohm 41.3.
+The resistor is now 2.2 um of rhigh, about 6.5 kohm.
+
+D's AC load and the operating point
+-----------------------------------
+
+D's AC load (235 kohm and 6.3 pF to VIN) was first drawn with the MIM's bottom
+plate on D, which added its capacitance to the substrate to D inside CC's loop;
+the resistor now sits on D's side and the MIM's bottom plate on VIN. With the
+resistor on D's side the operating point of several decks failed at slow_cold
+in the low range, and the transient fallback started them at VCORE = 0.53 V,
+so the benches' settled-start check stopped them. The cause is numerical: the
+same deck converged with the gate driver's schematic, and with the extracted
+large driver's 72 fingers merged into one device or split into 8 or 24, but not
+18, 36 or 72. Nodesets on the floating nodes of the open switches (SL, DL, NB)
+made the stability deck converge but not the transient decks. Across the nine
+decks that failed, each ngspice option alone (a pivot threshold below gmin, a
+smaller relative pivot, more gmin or source steps, more iterations a step, KLU,
+another gmin) left one to nine of them on the fallback; the pivot threshold of
+1e-16, a relative pivot of 1e-5 and 1000 iterations a stepping point together
+left none. With the plate hold at 100 nA one stability case at slow_cold (low
+range, full load, 100 pF) fell back again and gave a dead slow loop (peak gain
+0.4 dB) that the measure read as 163 deg; 5000 iterations a stepping point
+converged it and kept the nine decks converged. benches/supplies.inc sets these
+options for every bench, and the stability measure now fails a case whose slow
+loop gain never reaches 40 dB, as no regulating case has less than 59 dB.
+
+The plate hold's current
+------------------------
+
+At 25 nA the plate hold left the low range 44.5 deg at fast_hot, 1 nF and no
+load, and undershoot_low at fast_hot and 2.0 V at 76.7 mV against 75 (extracted
+core). In the low range the hold's 1/gm is CC's series resistance into D, and
+25 nA made it about 1.4 Mohm against the old keeper's 550 kohm. At 100 nA the
+same cases gave 53.0 deg and 69.9 mV, for 75 nA more from VIN in the low range.
+
+The amplifier's idle boost stacks
+---------------------------------
+
+The first scaled amplifier switched its tail boost at VIN and its load boost at
+VIN, so the idle stacks floated between an open switch and TAIL, P1 or P2. The
+amplifier's own row deck at slow_cold then converged only through the
+transient fallback and measured 14 dB of gain. The switches now sit at the
+stacks' far ends (TAIL, P1, P2), so the idle stacks rest at VIN, and the
+folding boost's switch is on top so its stack rests at ground. The block's
+configuration passes at every corner.
+
+The model's CC path
+-------------------
+
+With CC's current moved from D to F, the model's high-range undershoot fell to
+67.1 mV against 90.1 mV from the transistors (25.5%, over the 25% bar): the
+model put CC's current straight into F, while the circuit passes it through the
+switch and the series resistor. The model bench now measures that resistance
+with CC (R_CC, from the phase of CC's current at 100 kHz) and the model lags
+CC's current by R_CC·CC: 97.4 against 90.1 mV (8.2%), the model bench at typical
+on the extracted core.
 
 Bench faults found while adding the datasheet benches
 -----------------------------------------------------

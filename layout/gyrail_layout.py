@@ -85,18 +85,19 @@ class Block:
                 self.rect(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.stubs.append((net, x, y, upper))
 
-    # terminal on Metal5 at (x, y), stacked down to a Metal2 strap
+    # terminal on Metal5 at (x, y), stacked down to a Metal2 strap, or in the upper row to a Metal4 one
     def stub5(self, net, x, y):
-        for via, metal in ((VIA2, METAL3), (VIA3, METAL4), (VIA4, None)):
+        upper = self.cell is self.upper
+        stack = ((VIA4, METAL4),) if upper else ((VIA2, METAL3), (VIA3, METAL4), (VIA4, None))
+        for via, metal in stack:
             self.via(via, x, y)
             if metal:
                 self.rect(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.stubs.append((net, x, y, False))
+        self.stubs.append((net, x, y, upper))
 
-    # the lower row leaves a lane for MIM straps in every gap between devices
+    # each row leaves a lane for MIM straps in every gap between devices
     def lane(self):
-        if self.cell is self.top:
-            self.lanes.append(self.x + 1.5)
+        self.lanes.append(self.x + 1.5)
 
     def height(self, y):
         if self.cell is self.top:
@@ -108,6 +109,8 @@ class Block:
     def fold(self):
         self.upper = self.cell = self.layout.create_cell(self.name + '_upper')
         self.x = 0.0
+        self.lanes = []
+        self.mim_x = 0.0
 
     def tie(self, net, x0, width, nwell):
         if nwell:
@@ -296,10 +299,8 @@ def gyrail_ea():
 
     # input pair, common centroid in the TAIL well
     block.mos('xinp', 1, dummy='TAIL')
-    block.mos('xinp', 1)
-    block.mos('xinn', 1)
-    block.mos('xinn', 1)
-    block.mos('xinp', 1)
+    for name in ('xinp', 'xinn', 'xinn', 'xinp', 'xinp', 'xinn', 'xinn', 'xinp'):
+        block.mos(name, 1)
     block.mos('xinp', 1, dummy='TAIL')
 
     # folding sink stacks, common centroid
@@ -312,6 +313,17 @@ def gyrail_ea():
     block.mos('xs1a', dummy='VSS')
     block.mos('xss1')
     block.mos('xss2')
+
+    # folding boost stacks, common centroid
+    block.mos('xb1a', dummy='VSS')
+    for first, second in (('a', 'b'), ('c', 'd'), ('e', 'f'), ('g', 'h')):
+        block.mos('xb1' + first)
+        block.mos('xb2' + first)
+        block.mos('xb2' + second)
+        block.mos('xb1' + second)
+    block.mos('xb1a', dummy='VSS')
+    block.mos('xbs1')
+    block.mos('xbs2')
     block.mos('xfc1')
     block.mos('xfc2')
 
@@ -326,6 +338,12 @@ def gyrail_ea():
     block.mos('xt1')
     block.mos('xt2')
     block.mos('xtc')
+    block.mos('xsinvp')
+    block.mos('xsinvn')
+    block.mos('xtb1')
+    block.mos('xtb2')
+    block.mos('xtbc')
+    block.mos('xtbs')
 
     # PMOS load stacks, common centroid
     block.mos('xm1a', dummy='VIN')
@@ -335,6 +353,17 @@ def gyrail_ea():
         block.mos('xm2' + second)
         block.mos('xm1' + second)
     block.mos('xm1a', dummy='VIN')
+
+    # load boost stacks, common centroid, and their switches
+    block.mos('xn1a', dummy='VIN')
+    for first, second in (('a', 'b'), ('c', 'd')):
+        block.mos('xn1' + first)
+        block.mos('xn2' + first)
+        block.mos('xn2' + second)
+        block.mos('xn1' + second)
+    block.mos('xn1a', dummy='VIN')
+    block.mos('xn1s')
+    block.mos('xn2s')
     block.mos('xq1')
     block.mos('xq2')
 
@@ -345,13 +374,19 @@ def gyrail_ea():
     block.mos('xcld')
     block.mos('xclm1')
     block.mos('xclm2')
+    block.mos('xclp')
+    block.mos('xclo')
+    block.mos('xclm3')
 
-    block.tracks(['VSS', 'VIN', 'EN_H', 'ENB', 'VBP', 'VBPC', 'VBNA', 'VBNC', 'T0', 'T1', 'T2', 'TAIL',
-                  'VREF', 'VFB', 'FOLD1', 'FOLD2',
+    block.tracks(['VSS', 'VIN', 'EN_H', 'ENB', 'SEGL_H', 'SEGLB', 'VBP', 'VBPC', 'VBNA', 'VBNC',
+                  'T0', 'T1', 'T2', 'TB1', 'TB2', 'TB3', 'TAIL', 'VREF', 'VFB', 'FOLD1', 'FOLD2',
                   'S1A', 'S1B', 'S1C', 'S1D', 'S1E', 'S1F', 'S1G', 'SINK1',
                   'S2A', 'S2B', 'S2C', 'S2D', 'S2E', 'S2F', 'S2G', 'SINK2',
+                  'BOOST1', 'B1A', 'B1B', 'B1C', 'B1D', 'B1E', 'B1F', 'B1G',
+                  'BOOST2', 'B2A', 'B2B', 'B2C', 'B2D', 'B2E', 'B2F', 'B2G',
                   'MIRG', 'M1A', 'M1B', 'M1C', 'P1', 'M2A', 'M2B', 'M2C', 'P2',
-                  'VAMP', 'VCORE', 'CX', 'CY'])
+                  'N1S', 'N1A', 'N1B', 'N1C', 'N2S', 'N2A', 'N2B', 'N2C',
+                  'VAMP', 'VCORE', 'CX', 'CY', 'CG'])
     return block
 
 
@@ -435,17 +470,22 @@ def gyrail_gdrv():
     for name in ('xisp', 'xisn', 'xilp', 'xiln', 'xirs', 'xirp', 'xirn'):
         block.mos(name)
 
-    # gate loads and the CC switch in its own well on D
+    # gate loads, the CC switch to F and the plate hold, D's AC load
     block.mos('xmpds')
     block.mos('xmpdl')
     block.mos('xccs')
+    block.mos('xhs')
+    block.mos('xhc')
+    block.mos('xhk')
     block.resistor('xrgs', 20)
     block.resistor('xrgl')
-    block.resistor('xcck', 11)
+    block.resistor('xccr')
+    block.resistor('xlr', 8)
+    block.mim('xlc', 4)
 
     block.tracks(['VSS', 'VIN', 'VCORE', 'D', 'NI', 'PG_S', 'PG_L', 'SEGL_H', 'SOFF_H', 'HI_H',
                   'VBP', 'VBC', 'VBPB', 'VBNB', 'NB', 'SS', 'SOFFB', 'DL', 'SL', 'SEGLR', 'SEGLB',
-                  'SEGLS', 'CCB'])
+                  'SEGLS', 'CCB', 'CCR', 'F', 'VBN', 'HOLD', 'LR'])
     return block
 
 

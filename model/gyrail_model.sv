@@ -32,8 +32,9 @@ module gyrail_model (
     parameter bit  START_ON = 1'b1;
     parameter real VREF_NOM = 0.6;
 
-    // Low-range bleed, as a share of the sink's bleed: 175 nA of 200 comes back in
-    // at D, and 3 x 25 nA leaves NI, so the drivers still see the fold's I2.
+    // Low-range bleed, as a share of the sink's bleed: 275 nA comes back in at D
+    // less the plate hold's 100 nA, and 3 x 25 nA leaves NI, so the drivers still
+    // see the fold's I2.
     parameter real BLEED_D_SHARE  = 0.875;
     parameter real BLEED_NI_SHARE = 0.125;
 
@@ -96,10 +97,10 @@ module gyrail_model (
     real vgs_fold, vsg_d;     // MCG2's gate-source and MPI's source-gate voltages
     real vsg_s, vsg_l;        // pass gate drives, VIN - PG
     real i_pass, i_drv_s, i_drv_l;
-    real dvcore, dvin, vin_last;
+    real dvcore, i_cc;        // CC's current into F through its series path
     real i_fold_target, i_d_target, i_ni_target;
     real i_sink, bleed, gain_s, gain_l, gm_ea, islew_src, islew_snk, rout_ea;
-    real x_ea, i_ea, c_out, dt;
+    real x_ea, i_ea, e_ea, c_out, dt;
 
     initial begin
         dt = STEP_NS * 1e-9;
@@ -118,7 +119,7 @@ module gyrail_model (
         vsg_s = 0.0;
         vsg_l = 0.0;
         dvcore = 0.0;
-        vin_last = vin;
+        i_cc = 0.0;
         if (START_ON) begin
             vcore = VREF_NOM / DIV_RATIO;
             vamp = vcore - VSG1_OP;
@@ -139,29 +140,31 @@ module gyrail_model (
         bleed     = (en ? ibias / IBIAS_FIT : 0.0) * (1.0 - h) * BLEED;
         gain_s    = (1.0 - h) * GAIN_S_LOW + h * GAIN_S_HIGH;
         gain_l    = h * GAIN_L_HIGH;
-        gm_ea     = (1.0 - h) * GM_EA_LOW + h * GM_EA_HIGH;
-        islew_src = (1.0 - h) * ISRC_EA_LOW + h * ISRC_EA_HIGH;
-        islew_snk = (1.0 - h) * ISNK_EA_LOW + h * ISNK_EA_HIGH;
-        rout_ea   = (1.0 - h) * ROUT_EA_LOW + h * ROUT_EA_HIGH;
+        // the amplifier's tail and folding scale with the large driver's enable
+        e_ea      = (en && segl_en) ? 1.0 : 0.0;
+        gm_ea     = (1.0 - e_ea) * GM_EA_LOW + e_ea * GM_EA_HIGH;
+        islew_src = (1.0 - e_ea) * ISRC_EA_LOW + e_ea * ISRC_EA_HIGH;
+        islew_snk = (1.0 - e_ea) * ISNK_EA_LOW + e_ea * ISNK_EA_HIGH;
+        rout_ea   = (1.0 - e_ea) * ROUT_EA_LOW + e_ea * ROUT_EA_HIGH;
 
         // FVF sense: MCG1 unit, and its bank as the bias rises
         i1 = (1.0 - h) * ekv(vcore - vamp, IS1_LOW, VT1_LOW, NUT1_LOW)
            + h * ekv(vcore - vamp, IS1_HIGH, VT1_HIGH, NUT1_HIGH);
 
-        // fold node F: MCG2 carries what the sink leaves
-        i_fold_target = (i_sink + bleed > i1) ? i_sink + bleed - i1 : 0.0;
-        vgs_fold = node_step(vgs_fold, i_fold_target, IS2, VT2, NUT2, 1.0, 0.0, C_F, dt);
+        // fold node F: MCG2 carries what the sink leaves, less CC's current while
+        // the large driver is enabled (CC's plate is on F; otherwise it is held)
+        i_cc = segl_en ? settle(i_cc, CC * dvcore, R_CC * CC, dt) : 0.0;
+        i_fold_target = i_sink + bleed - i1 - i_cc;
+        if (i_fold_target < 0.0)
+            i_fold_target = 0.0;
+        vgs_fold = node_step(vgs_fold, i_fold_target, IS2, VT2, NUT2, 1.0, 0.0, C_F + (segl_en ? CC : 0.0), dt);
         i_fold = ekv(vgs_fold, IS2, VT2, NUT2);
 
-        // mirror diode D, with CC's current while the large driver is enabled
-        dvin = (vin - vin_last) / dt;
-        vin_last = vin;
+        // mirror diode D
         i_d_target = i_fold - BLEED_D_SHARE * bleed;
-        if (segl_en)
-            i_d_target = i_d_target - CC * (dvcore - dvin);
         if (i_d_target < 0.0)
             i_d_target = 0.0;
-        vsg_d = node_step(vsg_d, i_d_target, ISD, VTD, NUTD, 1.0, 0.0, C_D + (segl_en ? CC : 0.0), dt);
+        vsg_d = node_step(vsg_d, i_d_target, ISD, VTD, NUTD, 1.0, 0.0, C_D, dt);
         i_d = ekv(vsg_d, ISD, VTD, NUTD);
 
         // driver input NI, the same node's pole scaled with the diode's gm

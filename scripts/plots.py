@@ -50,6 +50,21 @@ def steps(folder):
     save(figure, "load_steps.png")
 
 
+def line_transient(folder):
+    figure, axes = plt.subplots(figsize=(8, 3))
+    for hirange, label in ((0, "low range"), (1, "high range")):
+        times, vcore = wave(folder, "line_transient", f"typical_hirange_{hirange}")
+        axes.plot([t * 1e6 for t in times], vcore, linewidth=0.8, label=label)
+    axes.axhspan(1.14, 1.26, color="0.92")
+    for at in (50, 250, 700, 900, 1350, 1550, 1750, 1950, 2150, 2350, 2550):
+        axes.axvline(at, color="0.8", linewidth=0.6)
+    axes.set_ylim(1.12, 1.28)
+    axes.set(xlabel="time (us): VIN 2.0/3.3 V edges in 10 us and 300 mV dips in 1 us at the grey lines",
+             ylabel="VCORE (V)", title=f"Line transients, no, half and full load ({NOTE})")
+    axes.legend(fontsize=7)
+    save(figure, "line_transient.png")
+
+
 def scenario(folder):
     times, vcore = wave(folder, "scenario")
     figure, axes = plt.subplots(figsize=(8, 3))
@@ -127,6 +142,7 @@ def main(argv):
     startup(folder)
     steps(folder)
     scenario(folder)
+    line_transient(folder)
     loop_gain(folder)
     range_change(folder)
     model_step(folder)

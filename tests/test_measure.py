@@ -380,6 +380,16 @@ class Files(unittest.TestCase):
         expected = LoopGain().exact_margin(1000, 1e3, 3e6)
         self.assertAlmostEqual(figures["pm_fast_deg"], expected, delta=1)
 
+    def test_stability_bench_fails_a_dead_slow_loop(self):
+        # a slow loop of 30 dB is not regulating, 50 dB is; the fast loop may have either
+        freqs = LoopGain.sweep(1, 1e10, 20)
+        for slow_gain, code in ((10 ** 1.5, 1), (10 ** 2.5, 0)):
+            fast = LoopGain.two_pole(1000, 1e3, 3e6, freqs)
+            slow = LoopGain.two_pole(slow_gain, 1e3, 3e6, freqs)
+            write(self.folder, "loop_fast.dat", [(f, v.real, f, v.imag, f, 1e15, f, 0.0) for f, v in zip(freqs, fast)])
+            write(self.folder, "loop_slow.dat", [(f, v.real, f, v.imag, f, 1e15, f, 0.0) for f, v in zip(freqs, slow)])
+            self.assertEqual(self.run_bench("stability")[0], code)
+
 def write_raw(folder, name, names, points, title="Noise"):
     """An ngspice ASCII raw file with one value a line, as `write` makes it."""
     lines = [f"Title: {title}", "Plotname: noise", "Flags: real", f"No. Variables: {len(names)}",

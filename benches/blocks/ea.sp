@@ -36,7 +36,7 @@ rfb fbs vfb 1.5meg
 
 * VCORE for the wind-up clamp, held where the regulator keeps it
 vcore vcore 0 1.2
-xea vin 0 vref vfb vamp vbna vbnc vbp vbpc en vcore gyrail_ea
+xea vin 0 vref vfb vamp vbna vbnc vbp vbpc en vcore 0 gyrail_ea
 * MCG1 and its bank
 cload vamp 0 0.3p
 

@@ -27,7 +27,7 @@ eservo servo 0 vol='vref + 0.1*(v(vamp) - v(target))'
 vac fbs servo dc 0 ac 1
 rfb fbs vfb 1.5meg
 
-xea vin 0 vref vfb vamp vbna vbnc vbp vbpc en vcore gyrail_ea
+xea vin 0 vref vfb vamp vbna vbnc vbp vbpc en vcore 0 gyrail_ea
 cload vamp 0 0.3p
 
 .control

@@ -11,7 +11,7 @@ vref1 r1 0 0.6
 vfb1 fb1 0 0.6
 vamp1 a1 0 0.45 ac 0
 vcore1 c1 0 1.2
-xe1 vin 0 r1 fb1 a1 vbna1 vbnc1 vbp1 vbpc1 en c1 gyrail_ea
+xe1 vin 0 r1 fb1 a1 vbna1 vbnc1 vbp1 vbpc1 en c1 0 gyrail_ea
 
 * high range
 iref2 vin ib2 {ibias}
@@ -20,7 +20,7 @@ vref2 r2 0 0.6
 vfb2 fb2 0 0.6
 vamp2 a2 0 0.45 ac 0
 vcore2 c2 0 1.2
-xe2 vin 0 r2 fb2 a2 vbna2 vbnc2 vbp2 vbpc2 en c2 gyrail_ea
+xe2 vin 0 r2 fb2 a2 vbna2 vbnc2 vbp2 vbpc2 en c2 vin gyrail_ea
 
 .option method=gear reltol=1e-4 gmin=1e-15
 .control

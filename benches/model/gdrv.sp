@@ -1,4 +1,4 @@
-* gyrail model: gate driver gain, D and NI poles, gate loads and CC
+* gyrail model: gate driver gain, D and NI poles, gate loads and CC (VCORE to F)
 .csparam vdd_c={vdd}
 
 vin vin 0 {vdd}
@@ -7,7 +7,7 @@ ven en 0 {vdd}
 * high range: I2 out of D, PG_L held at VIN - 1.3 V
 iref1 vin ib1 {ibias}
 xb1 vin 0 ib1 en vin vbn1 vbnc1 vbp1 vbpc1 vbna1 vbc1 vbnh1 vbnb1 vbpb1 gyrail_bias
-vcore1 c1 0 1.2
+vcore1 c1 0 dc 1.2 ac 0
 idh d1 0 dc 0 ac 0
 vpgl vin pgl1 dc 1.3 ac 0
 vf1 f1 0 0.5
@@ -66,5 +66,12 @@ alter vpgl acmag = 1
 alter vpgs acmag = 1
 ac lin 1 1meg 1meg
 wrdata gate_ac.dat i(vpgl) i(vpgs)
+
+* CC, from VCORE into F through its switch and 10 kohm, well below their corner
+alter vpgl acmag = 0
+alter vpgs acmag = 0
+alter vcore1 acmag = 1
+ac lin 1 100k 100k
+wrdata cc_ac.dat i(vf1)
 .endc
 .end

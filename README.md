@@ -38,21 +38,34 @@ resistor RG across it that sets the gate pole at no load. The slow loop is a
 folded-cascode amplifier that moves VAMP until the divided VCORE equals the
 0.6 V reference, so DC accuracy does not depend on the fast loop's gain.
 
-A 6.3 pF MIM capacitor CC from VCORE to D closes a local loop through D, NI, the
-gate and the pass. With 100 pF on VCORE it sets the crossover near 3 MHz, below
-the fold, mirror and gate poles, and with 1 nF or more the output pole takes
-over. CC joins D directly only while the large driver is enabled; otherwise a
-550 kohm keeper holds its plate at D's level, because MPI's few microsiemens in
-the low range would turn a bare CC into a pole. MND_L has an NMOS cascode on VBC
-so that its gate-drain capacitance stays off NI. In the low range a 200 nA bleed
-runs MCG2 faster at no load: the sink draws it at F, 175 nA comes back in at D
-and 75 nA leaves NI, so the driver still sees 3·I2.
+A 6.3 pF MIM capacitor CC from VCORE closes a local loop through D, NI, the gate
+and the pass. With 100 pF on VCORE it sets the crossover near 3 MHz, below the
+fold, mirror and gate poles, and with 1 nF or more the output pole takes over.
+CC's plate never sits on D, which is one VSG below VIN and follows every supply
+slope: while the large driver is enabled the plate goes to F, the source of the
+common-gate MCG2, through an NMOS switch and about 6.5 kohm of rhigh, and
+otherwise to HOLD, the source of a 100 nA common-gate copy of MCG2 whose drain is
+D. Either way CC's current reaches D through a common gate, and a battery step
+moves no charge through CC. D has an AC load of its own to VIN, 235 kohm and
+6.3 pF. MND_L has an NMOS cascode on VBC so that its gate-drain capacitance
+stays off NI. In the low range a 200 nA bleed runs MCG2 faster at no load: the
+sink draws it at F, 275 nA comes back in at D less the hold's 100 nA, and 75 nA
+leaves NI, so the driver still sees 3·I2.
+
+The slow loop's amplifier is a folded cascode into 21.6 pF. Its tail (60 nA)
+and folding sinks grow about ten times, and its load mirror five times, while
+the large driver is enabled (SEGL_H), so the high range's slow loop crosses over
+near 22 kHz instead of 2.8 kHz and VCORE is back within a few millivolts 20 us
+after a full-load step. The low range and hand-over state 1/0/0, where the
+small segment still regulates, keep the 60 nA amplifier.
 
 A clamp in the amplifier keeps VAMP from winding up while VCORE is held low
 (an overload or a short): a copy of MCG1 from VAMP puts a node where VCORE would
 go, and once that node sits a PMOS threshold above the real VCORE a mirror sinks
 more than the amplifier can source, so VAMP follows VCORE down and VCORE comes
-back at the amplifier's slew rate on release.
+back at the amplifier's slew rate on release. While the large driver is enabled
+the clamp's mirror gains a 20-unit leg, so its sink grows with the scaled
+amplifier's output current.
 
 The two ranges differ in bias and segment:
 
@@ -64,7 +77,8 @@ The two ranges differ in bias and segment:
 | pass segment | MPS, 10/0.5 um, N = 20 | MPLG, 216/0.4 um, N = 40 |
 | driver | MND_S, twice the MNI unit | MND_L, 4.5 times the 16-unit MNI, cascoded |
 | RG | 1.4 Mohm | 20 kohm |
-| CC | held through its keeper | on D |
+| CC's plate | on the 100 nA hold | on F through 6.5 kohm |
+| amplifier tail | 60 nA | 0.6 uA (with SEGL_H) |
 
 The bank and the sink leg switch together, so MCG1's current density and VSG
 change little with the range. The sink leg's gate hangs on a diode of its own
