@@ -126,6 +126,12 @@ xclm3 VAMP CG VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68
 xclp CG SEGL_H CY VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclo CG SEGLB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* VBP and VBPC held to VIN at the boost stacks: the stacks' gate charge at the
+* SEGL_H edges kicked the shared VBP line, and VCORE moved 105 mV through the range
+* change at typical; with these 54 mV (extracted, scratch runs of range_change)
+xdbp VBP VIN cap_cmim w=58u l=58u
+xdbc VBPC VIN cap_cmim w=58u l=58u
+
 * C1, 21.6 pF
 xc1 VAMP VSS cap_cmim w=120u l=120u
 .ends gyrail_ea

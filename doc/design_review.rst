@@ -356,3 +356,159 @@ that the README names.
        the high range. The match between the three was checked only through
        the mismatch run of undershoot_low (doc/crossings.rst).
      - ``stability`` low range 55.4 deg or more at 100 pF; ``iq`` 3.70 uA.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read as netlists and waveforms (R1 to R10). The rows below
+give what has been built for each finding and the run that covers it. Figures
+marked extracted come from ``signoff sim signoff/gyrail.toml`` runs of the
+benches named, on 2026-12-25, with the five drawn blocks extracted and the pass
+segments, divider and level shifters from their schematics; the CI run that the
+README names repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R1
+     - The low range under mismatch: MNI and MND_S in weak inversion give the
+       small driver's ratio a sigma near 40 %; undershoot_low reached 148 mV in
+       one of 30 samples at fast_hot and 2.0 V.
+     - blocks undershoot_low under mismatch
+     - Not built yet: the matched units of about 2 x 2 um belong with the
+       matching and power-up work that follows.
+     - None yet; ``undershoot_low_mismatch`` stays on signoff/pending.
+   * - R2
+     - Low-range supply step, 2.0 to 3.3 V and back in 10 us at 25 uA:
+       +222/-132 mV at typical. CC's plate hung on D through the keeper, and D
+       follows VIN.
+     - blocks the window when the battery moves in sleep
+     - CC's plate never sits on D. In the low range (and hand-over state
+       1/0/0) it hangs on HOLD, the source of a 100 nA common-gate copy of
+       MCG2 whose drain is D, so VCORE's movement still reaches D as current,
+       but a supply slope moves no charge through CC. D has its own AC load to
+       VIN (235 kohm of rhigh and 6.3 pF), which carries no current when D
+       follows VIN. The hold's current was raised from 25 to 100 nA for the low
+       range's margin (doc/failures.rst).
+     - ``line_transient`` (new rows line_step_min/max, line_dip_min/max),
+       every corner, both ranges, no, half and full load, 1.3 V swings in
+       10 us and 300 mV dips in 1 us from 3.3 and 2.3 V: low range 1.1666 to
+       1.2349 V (extracted, fast_hot worst); iq_low 3.81 uA at typical.
+   * - R3
+     - High-range supply step of 1.3 V in about 1 us at 3 mA: VCORE fell to
+       0.25 V (extracted, fast_hot).
+     - blocks the window during supply steps in the high range
+     - While SEGL_H is high CC's plate goes to F through a 10 um NMOS switch
+       and 2.2 um of rhigh (about 6.5 kohm; 10 kohm left the extracted core
+       32.7 deg at slow_cold, 100 pF and 300 uA, doc/failures.rst).
+     - ``line_transient`` high range: 1.1417 to 1.2406 V (extracted, fast_hot
+       worst, the 300 mV dip in 1 us at 3 mA). The 1.3 V step in 1 us is the
+       ``supply_step`` bench, run by ``make supply-steps`` (doc/supply_steps.rst).
+   * - R4
+     - Power-up with EN tied to VIN: VCORE entered the window and fell out
+       again for 100 to 200 us.
+     - blocks a clean wake
+     - Not built yet (power-up work that follows); the scaled amplifier
+       changes the high range only.
+     - None yet.
+   * - R5
+     - The slow loop crossed over at 2.4 to 2.8 kHz in both ranges; VCORE sat
+       33 to 55 mV low 40 us after a 0.1 to 3 mA step.
+     - risks the window after load steps
+     - The amplifier's tail (60 nA), folding sinks and load mirror gain boost
+       legs on SEGL_H (tail 0.59 uA, sinks 0.88 uA a side at typical), so the
+       high range's slow loop crosses over near 22 kHz (2.8 kHz before; 3.2 kHz
+       in the low range, unchanged). The input pair is 20/2.5 um in four
+       fingers, the same area, so it stays in weak inversion at the larger tail.
+     - New row ``undershoot_recovery``: within 10 mV of the level before the
+       step 20 us after the undershoot_high step, every corner: 2.5 to 5.5 mV
+       (extracted). pm_slow in the table of C1.
+   * - R6
+     - range_change at slow_cold 72 mV: the VBNH kick, VAMP's move at the
+       hand-over and the MNI bank's early exit.
+     - blocks range_change
+     - Not built yet; the range change is the next piece of work. The faster
+       high-range slow loop shortens the VAMP move once the large driver is
+       enabled.
+     - ``range_change`` and ``range_change_1mhz`` stay on signoff/pending with
+       their figures.
+   * - R7
+     - range_change at typical and 20 MHz stops with d_cosim's "time reversal
+       in Icarus Shim VPI".
+     - blocks range_change at typical
+     - Not built yet (with R6).
+     - signoff/pending (range_change).
+   * - R8
+     - A 0.1 to 3 mA step with a 10 ns edge: 95 to 147 mV, because CC set the
+       fast crossover near 3 MHz.
+     - minor
+     - None; the 100 ns row holds.
+     - ``undershoot_high``, every corner: 78.8 to 121.5 mV (extracted), against
+       150.
+   * - R9
+     - The transient benches' settled-start guard (VFB within 3 mV of VREF)
+       trips on the amplifier's own offset in mismatch samples.
+     - blocks the mismatch rows
+     - Not built yet (with R1).
+     - None yet.
+   * - R10
+     - undershoot_high at fast_hot and 2.0 V: 147.3 mV nominal, and over 150 in
+       10 of 21 mismatch samples.
+     - risks undershoot_high at a legal operating point
+     - Not built yet (matching work that follows).
+     - None yet.
+
+Review of the planned changes after the drawn core
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - Q1
+     - The wind-up clamp sinks at most 200 nA, against an amplifier that
+       sources about 600 nA once scaled.
+     - blocks windup
+     - A 20-unit clamp leg (10/2 um) joins the 2:1 mirror through a switch on
+       SEGL_H; its gate rests at ground otherwise, and it conducts only while
+       the clamp does, so iq does not change. No start-up aid was built (R4).
+     - ``windup``, both ranges, every corner: 1.1999 to 1.2003 V after release
+       (extracted), against 1.32 V.
+   * - Q2
+     - Scaled on HI_H, the amplifier would also be fast in hand-over state
+       1/0/0, where the small segment regulates: about 17 deg of slow margin.
+     - blocks pm_slow_handover
+     - The boost legs are switched by SEGL_H, not HI_H; state 1/0/0 keeps the
+       60 nA tail.
+     - ``pm_slow_handover`` and ``pm_slow`` at 4.7 nF, every corner (the
+       stability table of C1).
+   * - Q3
+     - The low range's pm_fast at 100 pF and no load had 1.65 deg to spare, and
+       R1's larger units would add gate capacitance on NI and PG_S.
+     - blocks pm_fast
+     - R1's units are not built yet. With CC off D the low range's margin now
+       rests on the plate hold's 100 nA and D's own AC load.
+     - ``stability``, low range, every corner.
+   * - Q4
+     - R6's larger xcr would put the slow gate outside gdrv_slow_gate, and a
+       fixed feed-forward step over-corrects at no load.
+     - blocks gyrail_gdrv's sign-off
+     - Not built (R6); xcr is unchanged.
+     - ``signoff run signoff/gyrail_gdrv.toml``: SIGNOFF PASS.
+   * - Q5
+     - CI time grows with the new rows and R7's breakpoints.
+     - misses the 30-minute aim
+     - Each range's line cases run in one deck per corner (six runs in all);
+       the 1.3 V steps in 1 us are a make target outside CI.
+     - The timed clean-clone ``.ci/run`` in the README.

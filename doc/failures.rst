@@ -345,8 +345,27 @@ With CC's current moved from D to F, the model's high-range undershoot fell to
 model put CC's current straight into F, while the circuit passes it through the
 switch and the series resistor. The model bench now measures that resistance
 with CC (R_CC, from the phase of CC's current at 100 kHz) and the model lags
-CC's current by R_CC·CC: 97.4 against 90.1 mV (8.2%), the model bench at typical
+CC's current by R_CC·CC: 97.4 against 90.1 mV (8.2%), and 83.5 against 90.3 mV
+(7.5%) with the final plate hold and bias decoupling, the model bench at typical
 on the extracted core.
+
+The scaled amplifier and the range change
+-----------------------------------------
+
+With the amplifier's boost on SEGL_H, range_change rose to 105 mV at typical,
+111 at fast_hot and 116 at slow_cold (extracted; 56.7 and 71.3 before): VCORE
+jumped +105 mV within a microsecond of SEGL_EN and fell 90 mV on the way down.
+Scratch runs of the typical case on the extracted core traced it: with the
+boost held off, 53.8 up and 39.7 mV down; with the boost keyed on SOFF_H
+instead, the jump moved to the SEGS_OFF edge (88 mV); with the load mirror's
+boost always on, 100 mV; with the tail boost alone held off, 88 mV; with the
+folding boost alone held off, 125 mV. The amplifier alone in its block bench
+moved VAMP by under 2 mV at the edge, because its bias comes from ideal
+sources there. In the regulator the boost stacks' gate charge kicks VBP, which
+the bias block shares with the gate driver and the level shifters. 5 pF from
+each of VBP, VBPC, VBNA and VBNC to their rails gave 56 and 62 mV; VBP and VBPC
+alone 54.4 and 61.0 mV; VBNA and VBNC alone 101 and 86 mV. The amplifier now has
+two 58 x 58 um MIM capacitors from VBP and VBPC to VIN.
 
 Bench faults found while adding the datasheet benches
 -----------------------------------------------------

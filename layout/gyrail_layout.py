@@ -377,6 +377,8 @@ def gyrail_ea():
     block.mos('xclp')
     block.mos('xclo')
     block.mos('xclm3')
+    block.mim('xdbp', 1)
+    block.mim('xdbc', 1)
 
     block.tracks(['VSS', 'VIN', 'EN_H', 'ENB', 'SEGL_H', 'SEGLB', 'VBP', 'VBPC', 'VBNA', 'VBNC',
                   'T0', 'T1', 'T2', 'TB1', 'TB2', 'TB3', 'TAIL', 'VREF', 'VFB', 'FOLD1', 'FOLD2',
