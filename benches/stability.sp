@@ -37,6 +37,10 @@ iload VCORE 0 {loadfrac*(hirange > 0.5 ? 3m : 50u)}
 xcl VCORE 0 cap_cmim w={sqrt(cload/1.5e-15)*1u} l={sqrt(cload/1.5e-15)*1u}
 
 .option reltol=1e-4
+* The extracted gate driver's operating point failed as singular at slow_cold in
+* the low range with ngspice's pivot and stepping defaults (doc/failures.rst);
+* in the DC benches the same options made each failing step run for minutes.
+.option pivtol=1e-16 pivrel=1e-5 itl2=5000
 .control
 set num_threads=1
 

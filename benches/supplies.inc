@@ -2,11 +2,7 @@
 
 * Sub-nanoamp branches: the default gmin of 1 pS sent several operating points to
 * ngspice's transient fallback, which stopped in states that a transient leaves.
-* The pivot threshold goes below gmin with it, a smaller relative pivot and more
-* iterations a stepping point: with the defaults the extracted gate driver's
-* operating point failed as singular at slow_cold in the low range (nine decks
-* tried, each option alone left one to six of them on the fallback).
-.option gmin=1e-15 pivtol=1e-16 pivrel=1e-5 itl2=5000
+.option gmin=1e-15
 
 * battery, 0.5 ohm of source and wiring and 100 pF at the pin; a deck sets vac
 * for rejection. Without the pin's capacitance the extracted core's transients

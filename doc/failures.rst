@@ -313,9 +313,12 @@ another gmin) left one to nine of them on the fallback; the pivot threshold of
 left none. With the plate hold at 100 nA one stability case at slow_cold (low
 range, full load, 100 pF) fell back again and gave a dead slow loop (peak gain
 0.4 dB) that the measure read as 163 deg; 5000 iterations a stepping point
-converged it and kept the nine decks converged. benches/supplies.inc sets these
-options for every bench, and the stability measure now fails a case whose slow
-loop gain never reaches 40 dB, as no regulating case has less than 59 dB.
+converged it and kept the nine decks converged. Set for every bench in
+benches/supplies.inc, they made each failing stepping point of the DC benches
+(dc_accuracy's mismatch samples) run for minutes, so only the stability,
+line_transient, supply_step, iq, undershoot, windup and ringing decks set them.
+The stability measure now fails a case whose slow loop gain never reaches
+40 dB, as no regulating case has less than 59 dB.
 
 The plate hold's current
 ------------------------
