@@ -409,7 +409,8 @@ README names repeats them.
        32.7 deg at slow_cold, 100 pF and 300 uA, doc/failures.rst).
      - ``line_transient`` high range: 1.1417 to 1.2406 V (extracted, fast_hot
        worst, the 300 mV dip in 1 us at 3 mA). The 1.3 V step in 1 us is the
-       ``supply_step`` bench, run by ``make supply-steps`` (doc/supply_steps.rst).
+       ``supply_step`` bench, run by ``make supply-steps``; doc/supply_steps.rst
+       records that no run has finished yet.
    * - R4
      - Power-up with EN tied to VIN: VCORE entered the window and fell out
        again for 100 to 200 us.
@@ -428,14 +429,16 @@ README names repeats them.
        fingers, the same area, so it stays in weak inversion at the larger tail.
      - New row ``undershoot_recovery``: within 10 mV of the level before the
        step 20 us after the undershoot_high step, every corner: 2.5 to 5.5 mV
-       (extracted). pm_slow in the table of C1.
+       (extracted). ``stability``, every corner, before the VBP decoupling
+       (doc/failures.rst): pm_fast 51.5 deg worst, pm_slow 77.2 deg worst.
    * - R6
      - range_change at slow_cold 72 mV: the VBNH kick, VAMP's move at the
        hand-over and the MNI bank's early exit.
      - blocks range_change
-     - Not built yet; the range change is the next piece of work. The faster
-       high-range slow loop shortens the VAMP move once the large driver is
-       enabled.
+     - Not built yet; the range change is the next piece of work. The scaled
+       amplifier first made it worse (105 to 116 mV); 5 pF from VBP and from
+       VBPC to VIN in the amplifier brought the typical case to 54.4 mV up and
+       61.0 mV down (scratch runs, doc/failures.rst).
      - ``range_change`` and ``range_change_1mhz`` stay on signoff/pending with
        their figures.
    * - R7
