@@ -17,6 +17,13 @@ Each figure names the run that made it and its view:
   divider and level shifters. **model** is the real-number model with the
   parameters that its bench derived at the same corner.
 
+Not made again yet: apart from the line-transient figures, every figure below
+comes from the runs named above, on the cells before CC's plate left D and the
+amplifier was scaled with SEGL_H (commits b73a351 to a409164). Those changes
+move the stability margins, the undershoots, the quiescent currents and the
+range change; the README's results table and doc/design_review.rst hold the
+figures of the changed cells.
+
 "Typical" is tt, 3.0 V, 27 C. The extremes are slow_cold (ss, 2.0 V, -40 C) and
 fast_hot (ff, 3.3 V, 85 C), and the DC rows also run at the other end of the
 supply range.
@@ -66,10 +73,11 @@ All figures are from the extracted core, with 1 nF on VCORE.
      - 71 us
      - 109 us
      - DS
-   * - line transient, VIN 2.0 to 3.3 V and back in 10 us, half load, typical
-     - +224 / -139 mV
-     - +28 / -31 mV
-     - DS
+   * - line transient, VIN 2.0 to 3.3 V and back in 10 us at no, half and
+       full load, and 300 mV dips in 1 us from 3.3 and 2.3 V, every corner
+     - inside 1.14 to 1.26 V (line rows in the README's table)
+     - inside 1.14 to 1.26 V (line rows in the README's table)
+     - CI
    * - supply rejection at 1, 10 and 100 kHz, full load, typical
      - 41.9, 24.1, 15.6 dB
      - 44.5, 34.5, 20.8 dB
@@ -87,11 +95,12 @@ The settling time after a step is set by the slow loop. The fast loop catches
 the step within about 1 us and leaves VCORE about 35 mV low (high range), and
 the amplifier then moves VAMP back at its own bandwidth.
 
-The low range does not hold VCORE through a fast rise of the battery. With 25 uA
-of load and 1 nF, nothing but the load discharges VCORE, and the small pass
-segment's gate (1.4 Mohm to VIN) follows a 1.3 V step in 10 us only slowly, so
-VCORE rises by 224 mV. The specification has no line-transient row. A core that
-sleeps across such a battery step needs a slower edge or more load.
+A battery step moves no charge through CC: its plate sits on F, behind the
+common-gate MCG2, in the high range, and on a 100 nA common-gate hold in the
+low range, never on D, which follows VIN. Both ranges hold VCORE inside the
+window through 10 us swings of the whole battery range and 1 us dips of 300 mV
+at every corner (CI). Steps ten times as fast are the ``make supply-steps``
+target (doc/supply_steps.rst).
 
 Noise comes from ``.noise`` only, because ngspice's devices are silent in a
 transient. The amplifier makes about 69% of the output noise at 1 kHz in both
@@ -101,6 +110,7 @@ at 1 kHz, which agrees with 4kT times its resistance and a closed-loop gain of
 2), and none of the 5,822 noise sources reads negative.
 
 .. image:: plots/load_steps.png
+.. image:: plots/line_transient.png
 .. image:: plots/noise.png
 
 Start-up, range change and overload
