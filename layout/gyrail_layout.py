@@ -169,6 +169,15 @@ class Block:
         self.x = x0 + width + 1.7
         self.height(finger + 0.9)
 
+    # two matched stacks, A and B, of units named PREFIX + letter, in ABBA order
+    # between dummies of the first unit
+    def stacks(self, first, second, letters, dummy):
+        self.mos(first + letters[0], dummy=dummy)
+        for one, two in zip(letters[::2], letters[1::2]):
+            for name in (first + one, second + one, second + two, first + two):
+                self.mos(name)
+        self.mos(first + letters[0], dummy=dummy)
+
     # rhigh in upright segments in series, its first pad brought out to the left
     def resistor(self, name, segments=1):
         nets, model, params = self.devices[name]
@@ -304,24 +313,12 @@ def gyrail_ea():
     block.mos('xinp', 1, dummy='TAIL')
 
     # folding sink stacks, common centroid
-    block.mos('xs1a', dummy='VSS')
-    for first, second in (('a', 'b'), ('c', 'd'), ('e', 'f'), ('g', 'h')):
-        block.mos('xs1' + first)
-        block.mos('xs2' + first)
-        block.mos('xs2' + second)
-        block.mos('xs1' + second)
-    block.mos('xs1a', dummy='VSS')
+    block.stacks('xs1', 'xs2', 'abcdefgh', 'VSS')
     block.mos('xss1')
     block.mos('xss2')
 
     # folding boost stacks, common centroid
-    block.mos('xb1a', dummy='VSS')
-    for first, second in (('a', 'b'), ('c', 'd'), ('e', 'f'), ('g', 'h')):
-        block.mos('xb1' + first)
-        block.mos('xb2' + first)
-        block.mos('xb2' + second)
-        block.mos('xb1' + second)
-    block.mos('xb1a', dummy='VSS')
+    block.stacks('xb1', 'xb2', 'abcdefgh', 'VSS')
     block.mos('xbs1')
     block.mos('xbs2')
     block.mos('xfc1')
@@ -346,22 +343,10 @@ def gyrail_ea():
     block.mos('xtbs')
 
     # PMOS load stacks, common centroid
-    block.mos('xm1a', dummy='VIN')
-    for first, second in (('a', 'b'), ('c', 'd')):
-        block.mos('xm1' + first)
-        block.mos('xm2' + first)
-        block.mos('xm2' + second)
-        block.mos('xm1' + second)
-    block.mos('xm1a', dummy='VIN')
+    block.stacks('xm1', 'xm2', 'abcd', 'VIN')
 
     # load boost stacks, common centroid, and their switches
-    block.mos('xn1a', dummy='VIN')
-    for first, second in (('a', 'b'), ('c', 'd')):
-        block.mos('xn1' + first)
-        block.mos('xn2' + first)
-        block.mos('xn2' + second)
-        block.mos('xn1' + second)
-    block.mos('xn1a', dummy='VIN')
+    block.stacks('xn1', 'xn2', 'abcd', 'VIN')
     block.mos('xn1s')
     block.mos('xn2s')
     block.mos('xq1')
