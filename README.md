@@ -160,6 +160,13 @@ across frequency) run on the model alone and are kept in doc/model_records.rst.
 
 ## Results
 
+Not made again yet: CC's plate has since left D and the amplifier scales with
+SEGL_H (commits b73a351 to a409164), and the CI run of those cells had not
+finished when this table was last written, so the table below is the earlier
+cells'. The new rows (line_step_min/max, line_dip_min/max, undershoot_recovery)
+and the changed figures are in doc/design_review.rst, from `signoff sim` runs
+of the extracted core at the three corners.
+
 Every figure below comes from the CI run of `bash .ci/run` on 2026-12-24 in a
 fresh clone of commit c66f6d1 on 8 cores, whose `signoff run
 signoff/gyrail.toml` ended SIGNOFF OPEN (every failure is on the pending list)
