@@ -298,7 +298,7 @@ def derive(folder, vdd, ibias):
     omega = 2 * math.pi * freq
     y_d = -1 / v_d
     p["C_D"] = capacitance(y_d, omega) + wires.get("D", 0.0)
-    # CC and its series path to F (switch and 10 kohm): 1/i = R + 1/(j w CC)
+    # CC and its series path to F (switch and rhigh): 1/i = R + 1/(j w CC)
     freq, (i_cc,) = read_complex(out("cc_ac.dat"), 1)
     z_cc = 1 / i_cc
     p["CC"] = 1 / (2 * math.pi * freq * abs(z_cc.imag))

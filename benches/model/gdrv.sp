@@ -67,7 +67,7 @@ alter vpgs acmag = 1
 ac lin 1 1meg 1meg
 wrdata gate_ac.dat i(vpgl) i(vpgs)
 
-* CC, from VCORE into F through its switch and 10 kohm, well below their corner
+* CC, from VCORE into F through its switch and rhigh, well below their corner
 alter vpgl acmag = 0
 alter vpgs acmag = 0
 alter vcore1 acmag = 1
