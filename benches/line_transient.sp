@@ -26,10 +26,7 @@ iload VCORE 0 pwl(0 0 450u 0 460u {full/2} 1100u {full/2} 1110u {full})
 xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
-* The extracted gate driver's operating point failed as singular at slow_cold in
-* the low range with ngspice's pivot and stepping defaults (doc/failures.rst);
-* in the DC benches the same options made each failing step run for minutes.
-.option pivtol=1e-16 pivrel=1e-5 itl2=5000
+.include benches/operating_point.inc
 .control
 set num_threads=1
 

@@ -24,10 +24,7 @@ iload VCORE 0 pwl(0 0 60u 0 60.1u {istep})
 xcl VCORE 0 cap_cmim w={sqrt(cload/1.5e-15)*1u} l={sqrt(cload/1.5e-15)*1u}
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
-* The extracted gate driver's operating point failed as singular at slow_cold in
-* the low range with ngspice's pivot and stepping defaults (doc/failures.rst);
-* in the DC benches the same options made each failing step run for minutes.
-.option pivtol=1e-16 pivrel=1e-5 itl2=5000
+.include benches/operating_point.inc
 .control
 set num_threads=1
 save v(VCORE) v(VFB) v(VREF)

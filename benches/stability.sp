@@ -32,15 +32,14 @@ rseg segs SEGL_EN 1k
 vsof sofs 0 {1.2*hirange}
 rsof sofs SEGS_OFF 1k
 
-* load: loadfrac of 50 uA or 3 mA, and cload of MIM
-iload VCORE 0 {loadfrac*(hirange > 0.5 ? 3m : 50u)}
+* load: loadfrac of 50 uA or 3 mA, and cload of MIM. The current folds back
+* below about 0.1 V, as a core's does; at 1.2 V tanh(24) leaves it exact. An
+* ideal source let the operating point's Newton steps pull VCORE to -2.4 V.
+bload VCORE 0 i={loadfrac*(hirange > 0.5 ? 3m : 50u)}*tanh(v(VCORE)/0.05)
 xcl VCORE 0 cap_cmim w={sqrt(cload/1.5e-15)*1u} l={sqrt(cload/1.5e-15)*1u}
 
 .option reltol=1e-4
-* The extracted gate driver's operating point failed as singular at slow_cold in
-* the low range with ngspice's pivot and stepping defaults (doc/failures.rst);
-* in the DC benches the same options made each failing step run for minutes.
-.option pivtol=1e-16 pivrel=1e-5 itl2=5000
+.include benches/operating_point.inc
 .control
 set num_threads=1
 

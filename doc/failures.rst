@@ -320,6 +320,32 @@ line_transient, supply_step, iq, undershoot, windup and ringing decks set them.
 The stability measure now fails a case whose slow loop gain never reaches
 40 dB, as no regulating case has less than 59 dB.
 
+The solver options' cost, and the operating point by transient
+---------------------------------------------------------------
+
+The 5000 iterations a stepping point made each stability case 25 times slower:
+one typical case took 432 s of CPU with them and 14 s without (pivot options
+alone 16 s, itl2 5000 alone 369 s); three failing slow_cold cases took 300 to
+1800 s each. The CI run of commit a409164 stopped at its 7200 s limit in the
+stability deck. Without itl2, most slow_cold stability cases fail the direct
+iteration and both steppings (with a singular pivot named in the gate driver's
+RG_S string in one case), and ngspice's own 10 us transient left them with the
+fast or slow loop dead. Each extracted block swapped for its schematic alone
+made one such case converge, and no single node or option did: a shunt of
+1e10 to 1e14 ohm on every node, KLU, gmin 1e-12, more direct iterations,
+nodesets on the floating nodes of the open range switches (sink S2 and S3, the
+FVF's B1) and initial conditions each moved which cases failed. An ideal load
+source let the 10 us transient pull VCORE to -2.4 V; the stability deck's load
+now folds back below 0.1 V (tanh, exact at 1.2 V). benches/operating_point.inc
+now sets the pivot options, gear integration and a 1 ms transient operating
+point in 0.2 us steps (in 0.5 us steps, or with trapezoidal integration, 3 of
+8 hard cases stopped with "timestep too small" at VIN). Scratch runs of the
+stability deck on the extracted core: all 126 cases give margins, slow_cold in
+8 minutes on 8 cores (53 CPU-minutes), typical and fast_hot in 3.5 minutes;
+the transient decks at slow_cold all give values. The 1 ms transient leaves the
+slow loop's DC gain within 1 dB and the margins within 0.02 deg of the
+5000-iteration operating point (one case compared).
+
 The plate hold's current
 ------------------------
 
