@@ -46,7 +46,7 @@ datasheet: rtl check-env layout
 # results, failures too, in doc/supply_steps.rst
 .PHONY: supply-steps
 supply-steps: rtl check-env layout
-	signoff sim signoff/gyrail.toml supply_step --at hirange=0,1 -j 6 --out build/supply_steps
+	signoff sim signoff/gyrail.toml supply_step --corner typical,slow_cold,fast_hot --at hirange=0,1 -j 6 --out build/supply_steps
 
 # records too long for CI, on the real-number model alone; results in doc/model_records.rst
 .PHONY: model-trace model-psrr
