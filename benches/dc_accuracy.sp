@@ -22,6 +22,7 @@ iload VCORE 0 {iload}
 xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 
 .option reltol=1e-4
+.include benches/operating_point.inc
 .control
 set num_threads=1
 echo "# case vcore vamp i_small i_large" > dc.txt

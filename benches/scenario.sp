@@ -23,10 +23,13 @@ iload VCORE 0 pwl(0 1u 450u 1u 451u 50u 620u 50u 620.1u 3m 700u 3m 700.1u 0.1m
 xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+.include benches/operating_point.inc
 .control
 set num_threads=1
 save v(VCORE) v(VFB) v(VREF)
-tran 10n 1060u 0 50n
+* Steps of at most 10 ns: with 50 ns, a step rejected at the SEGS_OFF edge at
+* fast_hot was retried behind the time Icarus had reached (time reversal).
+tran 10n 1060u 0 10n
 wrdata vcore.dat v(VCORE)
 wrdata vfb.dat v(VFB)-v(VREF)
 * settled windows: the 20 us before each event, and the end

@@ -346,6 +346,23 @@ the transient decks at slow_cold all give values. The 1 ms transient leaves the
 slow loop's DC gain within 1 dB and the margins within 0.02 deg of the
 5000-iteration operating point (one case compared).
 
+The scenario and the DC samples on the final cells
+--------------------------------------------------
+
+The first CI run of the final cells (commit 68efbdf) lost three values that
+earlier cells had given. The scenario's operating point at typical failed the
+direct iteration, both steppings and ngspice's 10 us transient ("timestep too
+small"), and one of dc_accuracy's 60 mismatch samples (typical, 2.0 V, sample
+18) failed the same way. Both decks now include benches/operating_point.inc;
+with it the sample settles at 1.1996 V (scratch run of that sample). At fast_hot
+the scenario stopped at 565.15 us, the SEGS_OFF edge of the climb, with "time
+reversal in Icarus Shim VPI" after the solver's step collapsed at a level
+shifter's latch node. Loosening the tolerances, wire loads of 2 fF on the level
+shifters' latch and inverter nodes, or a d_cosim output delay of 1 ns (which
+moved the failure to the BIAS_HI edge) did not help; steps of at most 10 ns in
+place of 50 ns ran through, in 640 s against the earlier 1021 s, with a
+settled-window error of 13.6 mV (scratch run of the CI deck).
+
 The plate hold's current
 ------------------------
 

@@ -11,10 +11,46 @@ reads these figures; the line_transient rows in CI cover the specification's
 Results
 -------
 
-None recorded yet. The first run (``signoff sim signoff/gyrail.toml
-supply_step --at hirange=0,1``, commit 94186f1, extracted core, typical) was
-stopped after 18 minutes without a result, to leave the cores to the CI run;
-it ran at the lowest priority beside CI. The schematic study recorded in the
-design review (R3) held a 1.3 V step in 1 us within 1.155 to 1.240 V at every
-corner in the high range with CC on F through 10 kohm; the drawn core uses
-about 6.5 kohm.
+``make supply-steps`` at commit 68efbdf (extracted core, 1 nF, full load), all
+six runs in about 3 minutes on 2 cores. VCORE's extremes through the 1.3 V steps
+in 1 us and through the 300 mV dips in 100 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - range
+     - 1.3 V steps, min / max
+     - 300 mV dips, min / max
+   * - typical
+     - low
+     - 1.1666 / 1.2357 V
+     - 1.1939 / 1.2060 V
+   * - typical
+     - high
+     - 1.1555 / 1.2400 V
+     - 1.1802 / 1.2180 V
+   * - slow_cold
+     - low
+     - 1.1678 / 1.2332 V
+     - 1.1944 / 1.2054 V
+   * - slow_cold
+     - high
+     - 1.1629 / 1.2342 V
+     - 1.1837 / 1.2146 V
+   * - fast_hot
+     - low
+     - 1.1627 / 1.2407 V
+     - 1.1929 / 1.2070 V
+   * - fast_hot
+     - high
+     - **1.1179** / 1.2587 V
+     - 1.1748 / 1.2228 V
+
+Every case stays inside 1.14 to 1.26 V except the high range at fast_hot, whose
+1.3 V fall in 1 us takes VCORE 22 mV below the window (at 251.0 us, the end of the
+fall), and whose maximum, on the rise, is 1.3 mV inside it. No row reads these figures, so nothing gates on them. The
+schematic study of the design review (R3) held 1.155 to 1.240 V at every corner
+with 10 kohm in CC's series path; the drawn core uses about 6.5 kohm, which the
+stability margins set (doc/failures.rst). The cause of the fast_hot miss was not
+traced further.
