@@ -174,6 +174,34 @@ def capacitance(admittance, omega):
     return value
 
 
+def high_pass(response, omega):
+    """(k, tau) of k jw tau / (1 + jw tau) through one complex point."""
+    if response == 0:
+        raise ModelError("no response to fit a high-pass to")
+    inverse = 1 / response
+    if inverse.real <= 0 or inverse.imag >= 0:
+        raise ModelError(f"{response} is no first-order high-pass")
+    return 1 / inverse.real, -inverse.real / (omega * inverse.imag)
+
+
+def series_rc(g_mid, g_high, omega_mid, omega_high):
+    """(R, C) of a series RC from the conductance it adds at two frequencies.
+
+    A series RC adds x^2 / (1 + x^2) / R with x = w R C, so the ratio of the two
+    conductances gives x at the lower frequency.
+    """
+    if g_mid <= 0 or g_high <= 0 or omega_high <= omega_mid:
+        raise ModelError(f"no series RC in conductances {g_mid:g} and {g_high:g} S")
+    ratio = g_mid / g_high
+    scale = (omega_high / omega_mid) ** 2
+    if not 1 / scale < ratio < 1:
+        raise ModelError(f"conductance ratio {ratio:g} fits no series RC")
+    x_mid = math.sqrt((scale * ratio - 1) / (scale * (1 - ratio)))
+    x_high = x_mid * omega_high / omega_mid
+    resistance = x_high ** 2 / (1 + x_high ** 2) / g_high
+    return resistance, x_mid / (omega_mid * resistance)
+
+
 def agreement_pct(model, transistors):
     """|model - transistors| / transistors, in percent."""
     if transistors <= 0:
@@ -307,6 +335,8 @@ def derive(folder, vdd, ibias):
     p["TAU_NI"] = driver_pole(h, h0, -1 / v_d, -1 / v_d0, 2 * math.pi * freq)
     p["I_NI_FIT"] = I2_AC
 
+    p.update(fold_loads(folder, (-1 / v_d0).real, ibias))
+
     # pass segments, their gate loads and capacitances
     large = read_table(out("pass_large.dat"), 2)
     small = read_table(out("pass_small.dat"), 2)
@@ -367,9 +397,46 @@ def derive(folder, vdd, ibias):
         if not math.isfinite(value):
             raise ModelError(f"{key} is {value}")
     for key in ("ROUT_EA_LOW", "ROUT_EA_HIGH", "RG_L", "RG_S", "N_L", "N_S", "GAIN_L_HIGH", "GAIN_S_LOW",
-                "GAIN_S_HIGH", "GM_EA_LOW", "GM_EA_HIGH", "ISRC_EA_LOW", "ISNK_EA_LOW", "C_D", "CC", "R_CC"):
+                "GAIN_S_HIGH", "GM_EA_LOW", "GM_EA_HIGH", "ISRC_EA_LOW", "ISNK_EA_LOW", "C_D", "CC", "R_CC",
+                "R_LR", "C_LR", "TAU_BC"):
         if p[key] <= 0:
             raise ModelError(f"{key} = {p[key]:g} is not positive")
+    return p
+
+
+def fold_loads(folder, g_d_low, ibias=1e-7, pulled=2e-9):
+    """D's RC load to VIN, VBC's sag with F and D and with PG_L, and MCG2's slope factor.
+
+    g_d_low is D's conductance at 1 kHz, where the RC load carries nothing, and
+    ibias the current in VBC's diodes.
+    """
+    p = {}
+    out = lambda name: os.path.join(folder, name)
+    freq_mid, (v_d_mid, _, _) = read_complex(out("drive_ac_mid.dat"), 3)
+    freq_high, (v_d_high, _, _) = read_complex(out("drive_ac.dat"), 3)
+    p["R_LR"], p["C_LR"] = series_rc((-1 / v_d_mid).real - g_d_low, (-1 / v_d_high).real - g_d_low,
+                                     2 * math.pi * freq_mid, 2 * math.pi * freq_high)
+    freq, (v_bc,) = read_complex(out("vbc_ac.dat"), 1)
+    p["K_BC"], p["TAU_BC"] = high_pass(v_bc, 2 * math.pi * freq)
+    # the source's AC moves PG_L down
+    freq, (v_bc_pg,) = read_complex(out("vbc_pg_ac.dat"), 1)
+    p["K_PG"], _ = high_pass(-v_bc_pg, 2 * math.pi * freq)
+    # VBC's diodes carry the bias unit, and their slope sets how far VBC can
+    # sag before they let go of it
+    drive = read_echoes(out("gdrv.log"))
+    for key in ("held_vbc", "pulled_vbc"):
+        if key not in drive:
+            raise ModelError(f"gdrv.log has no {key}")
+    drop = drive["held_vbc"] - drive["pulled_vbc"]
+    if drop <= 0:
+        raise ModelError(f"VBC rose by {-drop:g} V as current was drawn from it")
+    p["V_BC"] = ibias * drop / pulled
+    _, (v_follow,) = read_complex(out("follower_ac.dat"), 1)
+    if v_follow.real <= 0:
+        raise ModelError(f"MCG2's follower gain {v_follow} is not positive")
+    p["N_FOLD"] = 1 / v_follow.real
+    if not 0 < p["K_BC"] + p["K_PG"] < 1 or not 1 < p["N_FOLD"] < 2:
+        raise ModelError(f"K_BC {p['K_BC']:g}, K_PG {p['K_PG']:g} or N_FOLD {p['N_FOLD']:g} out of range")
     return p
 
 

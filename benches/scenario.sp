@@ -17,16 +17,22 @@ vrst rst_n 0 pwl(0 0 400u 0 400.01u 1.2)
 vreq req 0 pwl(0 0 550u 0 550.01u 1.2 880u 1.2 880.01u 0)
 xseq VCORE 0 rst_n req BIAS_HI SEGL_EN SEGS_OFF ACK gyrail_seq_cosim
 
-* core current: sleep, wake to 50 uA, active steps in the high range, back to sleep
-iload VCORE 0 pwl(0 1u 450u 1u 451u 50u 620u 50u 620.1u 3m 700u 3m 700.1u 0.1m
+* core current: none before VCORE is up, sleep, wake to 50 uA, active steps in
+* the high range, back to sleep
+iload VCORE 0 pwl(0 0 10u 0 11u 1u 450u 1u 451u 50u 620u 50u 620.1u 3m 700u 3m 700.1u 0.1m
 + 760u 0.1m 760.1u 3m 820u 3m 820.1u 50u 980u 50u 981u 1u)
 xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+* The battery rises from 0 V in 5 us, so the run starts from the trivial
+* operating point of an unpowered chip: with the battery present and EN low the
+* operating point failed at typical on the final cells (doc/failures.rst).
+.csparam vdd_battery={vdd}
 .include benches/operating_point.inc
 .control
 set num_threads=1
 save v(VCORE) v(VFB) v(VREF)
+alter @vsup[pwl] = [ 0 0 5u $&vdd_battery 1 $&vdd_battery ]
 * Steps of at most 10 ns: with 50 ns, a step rejected at the SEGS_OFF edge at
 * fast_hot was retried behind the time Icarus had reached (time reversal).
 tran 10n 1060u 0 10n

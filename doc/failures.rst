@@ -353,8 +353,16 @@ The first CI run of the final cells (commit 68efbdf) lost three values that
 earlier cells had given. The scenario's operating point at typical failed the
 direct iteration, both steppings and ngspice's 10 us transient ("timestep too
 small"), and one of dc_accuracy's 60 mismatch samples (typical, 2.0 V, sample
-18) failed the same way. Both decks now include benches/operating_point.inc;
-with it the sample settles at 1.1996 V (scratch run of that sample). At fast_hot
+18) failed the same way. dc_accuracy now includes benches/operating_point.inc,
+with which that sample settles at 1.1996 V (scratch run of that sample). In the
+scenario the include's 1 ms transient ran for over 25 minutes without finishing,
+because the sequencer's clock runs through it; a 20 us one did not finish in 5
+minutes either, off-state nodesets did not converge the operating point, and
+``uic`` stopped at 0.1 ns with a collapsed step at a level shifter's latch when
+d_cosim first drove the sequencer's outputs. The scenario now starts from an
+unpowered chip: the battery rises from 0 V in 5 us before EN, and the core's
+sleep current starts with EN (an ideal source had held VCORE at -0.81 V in the
+unpowered operating point). At fast_hot
 the scenario stopped at 565.15 us, the SEGS_OFF edge of the climb, with "time
 reversal in Icarus Shim VPI" after the solver's step collapsed at a level
 shifter's latch node. Loosening the tolerances, wire loads of 2 fF on the level
@@ -394,6 +402,49 @@ with CC (R_CC, from the phase of CC's current at 100 kHz) and the model lags
 CC's current by R_CC·CC: 97.4 against 90.1 mV (8.2%), and 83.5 against 90.3 mV
 (7.5%) with the final plate hold and bias decoupling, the model bench at typical
 on the extracted core.
+
+The model's fold node at fast_hot
+---------------------------------
+
+With the final cells, model_agreement failed at fast_hot: 90.5 mV from the
+model against 121.5 mV from the extracted core (25.5%). The transistors' F,
+VBC, DL, PG_L and D, saved through the step, showed that the model missed
+three things in the first 200 ns. VBC, which hangs on two diodes at 100 nA,
+fell by 63 to 68 mV at every corner, because MCG2's and the driver cascode's
+gates follow F, D and DL down and the cascode's drain follows PG_L. F then
+fell about 130 mV rather than the 60 mV that I2 alone needs. With VBC held
+by 10 nF in a copy of the bench, the core's undershoot fell from 121.0 to
+105.8 mV. D's 235 kohm and 6.3 pF load to VIN took up to 0.7 uA of I2 for
+about 1.5 us, and without it the undershoot fell to 112.5 mV.
+
+The first fix scaled F's capacitance, CC included, by 1/(1 - K_BC) and left
+CC's current lagging VCORE alone. It overshot (139 mV at fast_hot with
+K_BC = 0.55), because it took MCG2's gate and source as moving by the same
+amount and ignored the body effect. With the slope factor N_FOLD (MCG2's
+follower gain, 1.27 at fast_hot) it gave 105.4, 96.9 and 95.4 mV at fast_hot,
+typical and slow_cold, so slow_cold failed at 21.1%. Its I2 lagged the
+transistors' and then overshot, because the model charged CC from F at once
+but fed it from VCORE through the R_CC·CC lag. CC and R_CC are now a series
+branch between F and VCORE with CC's voltage as a state, so the branch current
+follows VCORE minus F. That alone left the model 21 to 23% low at all three
+corners, and VBC recovered too early. The drop on PG_L, coupled through the
+cascode's gate-drain capacitance (K_PG, 0.068 at fast_hot), and the diodes'
+large-signal recovery, which slows as VBC sags below its bias by more than
+V_BC (95 mV at fast_hot), made up most of the rest. Every new parameter comes
+from the gate driver's block deck at the corner (VBC's response to F and D
+and to PG_L at 1 MHz, MCG2's follower gain, VBC's drop for 2 nA drawn from it
+and D's conductance at 100 kHz and 2 MHz).
+
+=========  ==========  ================  ==========
+corner     model, mV   transistors, mV   agreement
+=========  ==========  ================  ==========
+typical    83.3        90.3              7.7%
+slow_cold  74.5        78.8              5.5%
+fast_hot   106.6       121.5             12.2%
+=========  ==========  ================  ==========
+
+The model still turns at about 130 ns at fast_hot, where the core turns at
+152 ns, and most of what remains is VBC's slower return in the core.
 
 The scaled amplifier and the range change
 -----------------------------------------

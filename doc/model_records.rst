@@ -28,8 +28,8 @@ Run of ``python3 benches/model.py --record trace`` (typical corner, VIN 3.0 V), 
 =========================  ========
 figure                     value
 =========================  ========
-VCORE lowest               1.1217 V
-VCORE highest              1.2745 V
+VCORE lowest               1.1124 V
+VCORE highest              1.2641 V
 sequencer states in order  yes
 range changes              1
 =========================  ========

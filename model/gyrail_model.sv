@@ -98,6 +98,10 @@ module gyrail_model (
     real vsg_s, vsg_l;        // pass gate drives, VIN - PG
     real i_pass, i_drv_s, i_drv_l;
     real dvcore, i_cc;        // CC's current into F through its series path
+    real v_rcc;               // drop across that path, towards F
+    real dvbc;                // VBC's sag below its bias
+    real i_lr, v_lr;          // D's RC load to VIN: current into D, voltage on its capacitor
+    real dvgs, df, g_cc, dpg_l, restore_bc;
     real i_fold_target, i_d_target, i_ni_target;
     real i_sink, bleed, gain_s, gain_l, gm_ea, islew_src, islew_snk, rout_ea;
     real x_ea, i_ea, e_ea, c_out, dt;
@@ -120,6 +124,11 @@ module gyrail_model (
         vsg_l = 0.0;
         dvcore = 0.0;
         i_cc = 0.0;
+        v_rcc = 0.0;
+        dvbc = 0.0;
+        dpg_l = 0.0;
+        i_lr = 0.0;
+        v_lr = 0.0;
         if (START_ON) begin
             vcore = VREF_NOM / DIV_RATIO;
             vamp = vcore - VSG1_OP;
@@ -151,21 +160,43 @@ module gyrail_model (
         i1 = (1.0 - h) * ekv(vcore - vamp, IS1_LOW, VT1_LOW, NUT1_LOW)
            + h * ekv(vcore - vamp, IS1_HIGH, VT1_HIGH, NUT1_HIGH);
 
-        // fold node F: MCG2 carries what the sink leaves, less CC's current while
-        // the large driver is enabled (CC's plate is on F; otherwise it is held)
-        i_cc = segl_en ? settle(i_cc, CC * dvcore, R_CC * CC, dt) : 0.0;
-        i_fold_target = i_sink + bleed - i1 - i_cc;
-        if (i_fold_target < 0.0)
-            i_fold_target = 0.0;
-        vgs_fold = node_step(vgs_fold, i_fold_target, IS2, VT2, NUT2, 1.0, 0.0, C_F + (segl_en ? CC : 0.0), dt);
+        // Fold node F. vgs_fold is MCG2's drive at a fixed source, so F moves by
+        // (dVBC - dvgs_fold) / N_FOLD. VBC hangs on the bias's 100 nA diodes, so
+        // the fold and driver nodes drag it along by K_BC of F's fall, and PG_L
+        // by K_PG of its own through the driver's cascode, until TAU_BC brings it
+        // back; F then has to fall further for the same I2. While the large
+        // driver is enabled, CC and R_CC in series join F to VCORE; otherwise
+        // the plate is held and CC carries nothing.
+        i_fold_target = i_sink + bleed - i1;
+        g_cc = segl_en ? 1.0 / ((N_FOLD - K_BC) * R_CC) : 0.0;
+        i_cc = segl_en ? v_rcc / R_CC : 0.0;
+        // VBC's diodes let go as it sags, so its return slows to ibias over its
+        // capacitance below V_BC; above its bias they pull it back faster
+        restore_bc = V_BC * ($exp((dvbc > 5.0 * V_BC) ? 5.0 : dvbc / V_BC) - 1.0) * dt / TAU_BC;
+        dvgs = vgs_fold;
+        vgs_fold = node_step(vgs_fold,
+                             i_fold_target - i_cc + C_F * (K_PG * dpg_l - restore_bc) / ((N_FOLD - K_BC) * dt)
+                             + g_cc * vgs_fold,
+                             IS2, VT2, NUT2, 1.0, g_cc, C_F / (N_FOLD - K_BC), dt);
+        if (vgs_fold < 0.0)
+            vgs_fold = 0.0;
+        dvgs = vgs_fold - dvgs;
+        df = -(dvgs - K_PG * dpg_l + restore_bc) / (N_FOLD - K_BC);
+        dvbc = dvbc + K_BC * df + K_PG * dpg_l - restore_bc;
+        if (segl_en)
+            v_rcc = v_rcc + dvcore * dt - df - v_rcc * dt / (R_CC * CC);
+        else
+            v_rcc = 0.0;
         i_fold = ekv(vgs_fold, IS2, VT2, NUT2);
 
-        // mirror diode D
-        i_d_target = i_fold - BLEED_D_SHARE * bleed;
+        // mirror diode D, with its RC load to VIN feeding some of I2
+        i_d_target = i_fold - BLEED_D_SHARE * bleed - i_lr;
         if (i_d_target < 0.0)
             i_d_target = 0.0;
         vsg_d = node_step(vsg_d, i_d_target, ISD, VTD, NUTD, 1.0, 0.0, C_D, dt);
         i_d = ekv(vsg_d, ISD, VTD, NUTD);
+        i_lr = (vsg_d - v_lr) / R_LR;
+        v_lr = v_lr + i_lr * dt / C_LR;
 
         // driver input NI, the same node's pole scaled with the diode's gm
         i_ni_target = i_d - BLEED_NI_SHARE * bleed;
@@ -177,7 +208,9 @@ module gyrail_model (
         i_drv_s = seg_s * gain_s * i_ni;
         i_drv_l = seg_l * gain_l * i_ni;
         vsg_s = node_step(vsg_s, i_drv_s, ISP_S, VTP_S, NUTP_S, N_S, 1.0 / RG_S, CG_S, dt);
+        dpg_l = vsg_l;
         vsg_l = node_step(vsg_l, i_drv_l, ISP_L, VTP_L, NUTP_L, N_L, 1.0 / RG_L, CG_L, dt);
+        dpg_l = dpg_l - vsg_l;
 
         // pass segments and output node
         i_pass = (ekv(vsg_s, ISP_S, VTP_S, NUTP_S) + ekv(vsg_l, ISP_L, VTP_L, NUTP_L)) * headroom(vin - vcore);

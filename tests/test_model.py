@@ -2,6 +2,7 @@
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -72,6 +73,103 @@ class SmallSignal(unittest.TestCase):
         self.assertAlmostEqual(model.headroom_vdsat(with_lambda, 0.2, 1.8, 0.03), 0.25, places=9)
         with self.assertRaises(model.ModelError):
             model.headroom_vdsat(1.2, 0.2, 1.8, 0.0)
+
+
+class FoldLoads(unittest.TestCase):
+    OMEGA = 2 * math.pi * 1e6
+
+    def rc_conductance(self, resistance, capacitance, omega):
+        return (1 / complex(resistance, -1 / (omega * capacitance))).real
+
+    def test_high_pass_of_a_known_sag(self):
+        k, tau = 0.47, 130e-9
+        x = 1j * self.OMEGA * tau
+        fit_k, fit_tau = model.high_pass(k * x / (1 + x), self.OMEGA)
+        self.assertAlmostEqual(fit_k / k, 1.0, places=9)
+        self.assertAlmostEqual(fit_tau / tau, 1.0, places=9)
+
+    def test_high_pass_of_the_wrong_sign_or_shape_fails(self):
+        x = 1j * self.OMEGA * 130e-9
+        with self.assertRaises(model.ModelError):
+            model.high_pass(-0.47 * x / (1 + x), self.OMEGA)
+        with self.assertRaises(model.ModelError):
+            model.high_pass(0.47 / (1 + x), self.OMEGA)
+        with self.assertRaises(model.ModelError):
+            model.high_pass(0j, self.OMEGA)
+
+    def test_series_rc_of_a_known_load(self):
+        resistance, capacitance = 200e3, 6e-12
+        low, high = 2 * math.pi * 1e5, 2 * math.pi * 2e6
+        fit_r, fit_c = model.series_rc(self.rc_conductance(resistance, capacitance, low),
+                                       self.rc_conductance(resistance, capacitance, high), low, high)
+        self.assertAlmostEqual(fit_r / resistance, 1.0, places=6)
+        self.assertAlmostEqual(fit_c / capacitance, 1.0, places=6)
+
+    def test_series_rc_with_swapped_or_missing_conductance_fails(self):
+        low, high = 2 * math.pi * 1e5, 2 * math.pi * 2e6
+        g_low = self.rc_conductance(200e3, 6e-12, low)
+        g_high = self.rc_conductance(200e3, 6e-12, high)
+        with self.assertRaises(model.ModelError):
+            model.series_rc(g_high, g_low, low, high)
+        with self.assertRaises(model.ModelError):
+            model.series_rc(0.0, g_high, low, high)
+
+    def write_case(self, folder, follower=0.8, pulled_drop=1.7e-3):
+        # D at 60 uS with a 200 kohm, 6 pF load; VBC sags by 0.47 with 130 ns
+        g_d = 60e-6
+        for name, freq in (("drive_ac_mid.dat", 1e5), ("drive_ac.dat", 2e6)):
+            omega = 2 * math.pi * freq
+            v_d = -1 / (g_d + 1 / complex(200e3, -1 / (omega * 6e-12)))
+            with open(os.path.join(folder, name), "w") as handle:
+                handle.write(f"{freq:e} {v_d.real:e} {v_d.imag:e} 1 0 0 0\n")
+        x = 1j * self.OMEGA * 130e-9
+        sag = 0.47 * x / (1 + x)
+        with open(os.path.join(folder, "vbc_ac.dat"), "w") as handle:
+            handle.write(f"1e6 {sag.real:.12e} {sag.imag:.12e}\n")
+        # PG_L's source moves it down, so VBC answers with the opposite sign
+        with open(os.path.join(folder, "vbc_pg_ac.dat"), "w") as handle:
+            handle.write(f"1e6 {-0.15 * sag.real:.12e} {-0.15 * sag.imag:.12e}\n")
+        with open(os.path.join(folder, "gdrv.log"), "w") as handle:
+            handle.write(f"held_vbc = 0.9960\npulled_vbc = {0.9960 - pulled_drop}\n")
+        with open(os.path.join(folder, "follower_ac.dat"), "w") as handle:
+            handle.write(f"1e3 {follower} 0\n")
+        return g_d
+
+    def test_fold_loads_from_the_block_runs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            g_d = self.write_case(folder)
+            p = model.fold_loads(folder, g_d)
+        self.assertAlmostEqual(p["R_LR"] / 200e3, 1.0, places=4)
+        self.assertAlmostEqual(p["C_LR"] / 6e-12, 1.0, places=4)
+        self.assertAlmostEqual(p["K_BC"], 0.47, places=6)
+        self.assertAlmostEqual(p["TAU_BC"] / 130e-9, 1.0, places=6)
+        self.assertAlmostEqual(p["N_FOLD"], 1.25, places=9)
+        self.assertAlmostEqual(p["K_PG"], 0.15 * 0.47, places=6)
+        # 2 nA more out of VBC drops it 1.7 mV: 85 mV at 100 nA
+        self.assertAlmostEqual(p["V_BC"], 0.085, places=6)
+
+    def test_vbc_that_rises_when_pulled_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            g_d = self.write_case(folder, pulled_drop=-1.7e-3)
+            with self.assertRaises(model.ModelError):
+                model.fold_loads(folder, g_d)
+
+    def test_fold_loads_without_a_run_or_with_gain_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            g_d = self.write_case(folder, follower=1.2)
+            with self.assertRaises(model.ModelError):
+                model.fold_loads(folder, g_d)
+            os.remove(os.path.join(folder, "vbc_ac.dat"))
+            with self.assertRaises((model.ModelError, measure.MeasureError)):
+                model.fold_loads(folder, g_d)
+
+    def test_fold_loads_without_the_pulled_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            g_d = self.write_case(folder)
+            with open(os.path.join(folder, "gdrv.log"), "w") as handle:
+                handle.write("held_vbc = 0.9960\n")
+            with self.assertRaises(model.ModelError):
+                model.fold_loads(folder, g_d)
 
 
 class Figures(unittest.TestCase):

@@ -149,10 +149,14 @@ driver's input NI and both pass gates are lags whose time constants follow
 their devices' gm at the present current, so the fast loop's slewing under a
 large step comes out of the same equations as its small-signal poles. VCORE and
 VAMP are capacitors, and the amplifier is a transconductance with its output
-resistance, slew limit and C1. benches/model.py simulates the FVF, sink, gate
-driver, pass and amplifier on their own at the corner (through the extracted
-netlists where a block is drawn), writes the parameters, runs the model through
-the 0.1 to 3 mA step and runs the same step on the extracted regulator. The
+resistance, slew limit and C1. CC reaches F through its series resistance, so
+its current follows the voltage across CC and R_CC as F moves with VCORE. The
+cascode bias VBC sits on two 100 nA diodes and sags as F, D and PG_L fall
+(K_BC, K_PG), which makes F fall further for the same fold current, and D's RC
+load to VIN takes some of that current for about a microsecond after a step.
+benches/model.py simulates the FVF, sink, gate driver, pass and amplifier on
+their own at the corner (through the extracted netlists where a block is
+drawn), writes the parameters, runs the model through the 0.1 to 3 mA step and runs the same step on the extracted regulator. The
 figure held to the specification is the difference in undershoot.
 model/gyrail_model_params.svh holds the typical corner's parameters, written by
 that script. Records too long for CI (a 1 ms activity trace, supply rejection
