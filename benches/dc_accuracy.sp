@@ -18,7 +18,10 @@ rseg segs SEGL_EN 1k
 vsof sofs 0 {1.2*hr}
 rsof sofs SEGS_OFF 1k
 
-iload VCORE 0 {iload}
+* The load folds back below about 0.1 V, as a core's does, and is exact at
+* 1.2 V; with an ideal source the transient operating point of one mismatch
+* sample started with VCORE pulled negative and stopped.
+bload VCORE 0 i={iload}*tanh(v(VCORE)/0.05)
 xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 
 .option reltol=1e-4

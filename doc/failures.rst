@@ -354,7 +354,12 @@ earlier cells had given. The scenario's operating point at typical failed the
 direct iteration, both steppings and ngspice's 10 us transient ("timestep too
 small"), and one of dc_accuracy's 60 mismatch samples (typical, 2.0 V, sample
 18) failed the same way. dc_accuracy now includes benches/operating_point.inc,
-with which that sample settles at 1.1996 V (scratch run of that sample). In the
+with which that sample settles at 1.1996 V (scratch run of that sample). The
+next CI run (commit 66f9d43) lost sample 14 the same way at 50 uA, its
+transient operating point stopping with "timestep too small": the ideal load
+source pulls VCORE negative in a transient that starts from 0 V. dc_accuracy's
+load now folds back below 0.1 V as the stability deck's does; samples 14 and
+18 and six others at typical then all gave values (scratch runs). In the
 scenario the include's 1 ms transient ran for over 25 minutes without finishing,
 because the sequencer's clock runs through it; a 20 us one did not finish in 5
 minutes either, off-state nodesets did not converge the operating point, and
