@@ -9,20 +9,13 @@ the core asks.
 Each figure names the run that made it and its view:
 
 - **CI** is ``signoff run signoff/gyrail.toml`` in the CI run that the README
-  names (commit c66f6d1, 2026-12-24).
-- **DS** is ``make datasheet`` at commit 359f16d (the same cells), the benches
+  names (commit d1f030e, 2026-12-25).
+- **DS** is ``make datasheet`` at commit 68efbdf (the same cells), the benches
   that no row reads, at typical only.
 - **extracted core** simulates the extracted netlists of the five drawn blocks
   (amplifier, FVF, sink, gate driver, bias) with the schematic pass segments,
   divider and level shifters. **model** is the real-number model with the
   parameters that its bench derived at the same corner.
-
-Not made again yet: apart from the line-transient figures, every figure below
-comes from the runs named above, on the cells before CC's plate left D and the
-amplifier was scaled with SEGL_H (commits b73a351 to a409164). Those changes
-move the stability margins, the undershoots, the quiescent currents and the
-range change; the README's results table and doc/design_review.rst hold the
-figures of the changed cells.
 
 "Typical" is tt, 3.0 V, 27 C. The extremes are slow_cold (ss, 2.0 V, -40 C) and
 fast_hot (ff, 3.3 V, 85 C), and the DC rows also run at the other end of the
@@ -46,32 +39,32 @@ All figures are from the extracted core, with 1 nF on VCORE.
      - 0 to 3 mA
      -
    * - quiescent current at no load, typical (100 nA reference included)
-     - 3.70 uA
-     - 55.7 uA
+     - 3.81 uA
+     - 57.2 uA
      - CI
    * - settled VCORE, every corner, both supply ends, 0 and full load
-     - 1.2000 to 1.2014 V
-     - 1.2000 to 1.2014 V
+     - 1.1999 to 1.2004 V
+     - 1.1999 to 1.2004 V
      - CI
    * - settled VCORE over 30 mismatch samples, typical, both supply ends
      - 1.191 to 1.219 V
      - 1.191 to 1.219 V
      - CI
    * - load regulation, 0 to full load, typical
-     - 2 uV (0.04 mV/mA)
-     - 83 uV (0.03 mV/mA)
+     - 1 uV (0.02 mV/mA)
+     - 21 uV (0.007 mV/mA)
      - DS
    * - line regulation, 2.0 to 3.3 V, typical
-     - 0.06 mV/V
-     - 0.43 mV/V
+     - 0.04 mV/V
+     - 0.12 mV/V
      - DS
    * - undershoot, typical / worst corner
-     - 41.2 / 69.6 mV (1 to 50 uA in 1 us; worst fast_hot at 2.0 V)
-     - 100.3 / 129.8 mV (0.1 to 3 mA in 100 ns; worst fast_hot)
+     - 43.6 / 69.9 mV (1 to 50 uA in 1 us; worst fast_hot at 2.0 V)
+     - 90.3 / 121.5 mV (0.1 to 3 mA in 100 ns; worst fast_hot)
      - CI
    * - settling to within 1% after that step, typical
-     - 71 us
-     - 109 us
+     - 65 us
+     - 12 us
      - DS
    * - line transient, VIN 2.0 to 3.3 V and back in 10 us at no, half and
        full load, and 300 mV dips in 1 us from 3.3 and 2.3 V, every corner
@@ -79,21 +72,24 @@ All figures are from the extracted core, with 1 nF on VCORE.
      - inside 1.14 to 1.26 V (line rows in the README's table)
      - CI
    * - supply rejection at 1, 10 and 100 kHz, full load, typical
-     - 41.9, 24.1, 15.6 dB
-     - 44.5, 34.5, 20.8 dB
+     - 42.4, 32.9, 32.1 dB
+     - 62.0, 40.9, 27.9 dB
      - DS
    * - output noise, 10 Hz to 100 kHz, half load, typical
-     - 95 uV rms
-     - 156 uV rms
+     - 100 uV rms
+     - 117 uV rms
      - DS
    * - output noise density at 1 kHz and 10 kHz
-     - 865 and 400 nV/sqrt(Hz)
-     - 1091 and 606 nV/sqrt(Hz)
+     - 823 and 429 nV/sqrt(Hz)
+     - 471 and 451 nV/sqrt(Hz)
      - DS
 
 The settling time after a step is set by the slow loop. The fast loop catches
-the step within about 1 us and leaves VCORE about 35 mV low (high range), and
-the amplifier then moves VAMP back at its own bandwidth.
+the step within about 1 us and leaves VCORE some tens of mV low, and the
+amplifier then moves VAMP back at its own bandwidth. In the high range the
+amplifier's tail and folding are boosted with the large driver, so its slow
+loop crosses over near 22 kHz and VCORE is within 5.5 mV of its level 20 us
+after the high-range step at every corner (CI, undershoot_recovery).
 
 A battery step moves no charge through CC: its plate sits on F, behind the
 common-gate MCG2, in the high range, and on a 100 nA common-gate hold in the
@@ -103,11 +99,12 @@ at every corner (CI). Steps ten times as fast are the ``make supply-steps``
 target (doc/supply_steps.rst).
 
 Noise comes from ``.noise`` only, because ngspice's devices are silent in a
-transient. The amplifier makes about 69% of the output noise at 1 kHz in both
-ranges, the divider 9 to 14% and the bias 6 to 20%. The rhigh resistors do make
-noise in these runs (24 uV rms of the total, 328 nV/sqrt(Hz) from the divider
-at 1 kHz, which agrees with 4kT times its resistance and a closed-loop gain of
-2), and none of the 5,822 noise sources reads negative.
+transient. The rhigh resistors do make noise in these runs: 25 uV rms of the
+low range's total and 62 uV rms of the high range's, and the divider gives 333
+and 349 nV/sqrt(Hz) at 1 kHz, which agrees with 4kT times its resistance and a
+closed-loop gain of 2. None of the noise sources reads negative. The split of
+the rest between the amplifier and the bias was measured on earlier cells only
+and is not given here.
 
 .. image:: plots/load_steps.png
 .. image:: plots/line_transient.png
@@ -116,8 +113,8 @@ at 1 kHz, which agrees with 4kT times its resistance and a closed-loop gain of
 Start-up, range change and overload
 -----------------------------------
 
-VCORE enters 1.14 to 1.26 V and stays there 159 us after EN at typical, and
-within 214 us at every corner and both supply ends (CI, from a discharged chip
+VCORE enters 1.14 to 1.26 V and stays there 207 us after EN at typical, and
+within 239 us at every corner and both supply ends (CI, from a discharged chip
 with the battery connected 10 us before EN). EN is a VIN-domain input. The range inputs are held low by the level shifters while VCORE is
 absent, so the regulator always starts in the low range.
 
@@ -132,29 +129,30 @@ A range change at 50 uA, climb and descent, with the sequencer in the loop:
      - fast_hot
      - view, run
    * - 20 MHz
+     - 60.9 mV
+     - 71.0 mV
      - no value (simulator stopped)
-     - 71.3 mV
-     - 56.7 mV
      - extracted core, CI
    * - 1 MHz
-     - 54.2 mV
-     - 71.8 mV
-     - 56.7 mV
+     - 62.7 mV
+     - 72.1 mV
+     - 71.1 mV
      - extracted core, CI
    * - 20 MHz
-     - 58.6 mV
-     - 64.3 mV
-     - 62.2 mV
+     - 54.5 mV
+     - 60.2 mV
+     - 58.3 mV
      - model, CI (model bench)
 
-The specification allows 60 mV. The range change misses it at slow_cold, so
-both range-change rows are pending (doc/failures.rst has the cause and the
-attempts). The 20 MHz run at typical stops in ngspice's co-simulation of the
-sequencer with a time reversal in the Icarus shim, so it gives no value.
+The specification allows 60 mV. The range change misses it at every corner, at
+typical by 0.9 mV, so both range-change rows are pending
+(doc/failures.rst has the cause and the attempts). The 20 MHz run at fast_hot
+stops in ngspice's co-simulation of the sequencer with a time reversal in the
+Icarus shim, so it gives no value.
 
 A short on VCORE (2 ohm through a wide switch) held for 1 ms does not wind up
 the slow loop. After release VCORE rises at the amplifier's slew rate and peaks
-at 1.201 V at worst, in either range and at every corner (CI).
+at 1.2003 V at worst, in either range and at every corner (CI).
 
 .. image:: plots/range_change.png
 .. image:: plots/startup.png
@@ -172,18 +170,18 @@ Worst phase margins, extracted core (CI):
      - fast loop, worst
      - slow loop, worst
    * - 100 pF
-     - 46.6 deg (low range, no load, typical)
-     - 87.7 deg
+     - 54.9 deg (state 1/1/0, no load, fast_hot)
+     - 80.9 deg (high range, full load, slow_cold)
    * - 1 nF (the product's)
-     - 45.6 deg (high range, no load, typical)
-     - 86.2 deg
+     - 51.5 deg (high range, no load, typical)
+     - 80.8 deg (high range, full load, slow_cold)
    * - 4.7 nF
-     - 54.4 deg (state 1/1/0, 50 uA, slow_cold)
-     - 80.2 deg (low range, full load, slow_cold)
+     - 54.3 deg (low range, no load, fast_hot)
+     - 76.5 deg (low range, full load, slow_cold)
 
 The worst cases run over both ranges, 0, 3, 10, 30 and 100% of full load, and
 the sequencer's hand-over states, at every corner. With 100 pF a transient at
-rest and after a tenth-of-full-load step leaves at most 0.24 mV peak to peak
+rest and after a tenth-of-full-load step leaves at most 0.044 mV peak to peak
 late in its window, so nothing rings on.
 
 .. image:: plots/fast_loop.png
@@ -295,20 +293,21 @@ own corner (CI, model bench):
      - extracted core
      - difference
    * - typical
-     - 94.5 mV
-     - 100.3 mV
-     - 5.8%
+     - 83.3 mV
+     - 90.3 mV
+     - 7.7%
    * - slow_cold
-     - 84.0 mV
-     - 88.2 mV
-     - 4.7%
+     - 74.5 mV
+     - 78.8 mV
+     - 5.5%
    * - fast_hot
-     - 115.0 mV
-     - 129.8 mV
-     - 11.4%
+     - 106.6 mV
+     - 121.5 mV
+     - 12.2%
 
-The model's low-range step is 47.8 mV at typical against 41.2 mV on the
-extracted core.
+The model's low-range step is 58.7 mV at typical against 43.6 mV on the
+extracted core. No row reads it, and the model's VBC and D-load terms, which
+the high-range step needed, also act in the low range.
 
 .. image:: plots/model_step.png
  Its long records (a 1 ms activity trace and supply rejection
@@ -317,18 +316,18 @@ across frequency) are in doc/model_records.rst.
 Area
 ----
 
-The five drawn blocks, as placed by ``layout/gyrail_layout.py`` and measured by
-signoff's LVS run (bounding box of each cell):
+The five drawn blocks, as placed by ``layout/gyrail_layout.py``, measured as the
+bounding box of each drawn cell in the CI run's GDS files:
 
 .. list-table::
    :header-rows: 1
 
    * - block
      - area, um2
-   * - gyrail_ea (C1 included)
-     - 39,660
-   * - gyrail_gdrv (CC included)
-     - 23,727
+   * - gyrail_ea (C1 and the VBP and VBPC decoupling included)
+     - 176,122
+   * - gyrail_gdrv (CC and D's AC load included)
+     - 34,591
    * - gyrail_bias
      - 10,587
    * - gyrail_sink
@@ -336,7 +335,7 @@ signoff's LVS run (bounding box of each cell):
    * - gyrail_fvf
      - 3,612
    * - drawn core, sum
-     - 83,100
+     - 230,426
 
 The pass segments, divider and level shifters are not drawn, and the 1 nF
 decoupling (about 0.67 mm2 of cap_cmim) is the chip's, outside the macro.

@@ -362,10 +362,9 @@ Review of the drawn core
 
 The drawn core was read as netlists and waveforms (R1 to R10). The rows below
 give what has been built for each finding and the run that covers it. Figures
-marked extracted come from ``signoff sim signoff/gyrail.toml`` runs of the
-benches named, on 2026-12-25, with the five drawn blocks extracted and the pass
-segments, divider and level shifters from their schematics; the CI run that the
-README names repeats them.
+marked CI come from the CI run that the README names (commit d1f030e), with the
+five drawn blocks extracted and the pass segments, divider and level shifters
+from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -398,8 +397,8 @@ README names repeats them.
        range's margin (doc/failures.rst).
      - ``line_transient`` (new rows line_step_min/max, line_dip_min/max),
        every corner, both ranges, no, half and full load, 1.3 V swings in
-       10 us and 300 mV dips in 1 us from 3.3 and 2.3 V: low range 1.1666 to
-       1.2349 V (extracted, fast_hot worst); iq_low 3.81 uA at typical.
+       10 us and 300 mV dips in 1 us from 3.3 and 2.3 V: low range 1.1659 to
+       1.2355 V (CI, fast_hot worst); iq_low 3.81 uA at typical (CI).
    * - R3
      - High-range supply step of 1.3 V in about 1 us at 3 mA: VCORE fell to
        0.25 V (extracted, fast_hot).
@@ -407,10 +406,11 @@ README names repeats them.
      - While SEGL_H is high CC's plate goes to F through a 10 um NMOS switch
        and 2.2 um of rhigh (about 6.5 kohm; 10 kohm left the extracted core
        32.7 deg at slow_cold, 100 pF and 300 uA, doc/failures.rst).
-     - ``line_transient`` high range: 1.1417 to 1.2406 V (extracted, fast_hot
-       worst, the 300 mV dip in 1 us at 3 mA). The 1.3 V step in 1 us is the
-       ``supply_step`` bench, run by ``make supply-steps``; doc/supply_steps.rst
-       records that no run has finished yet.
+     - ``line_transient`` high range: 1.1545 to 1.2307 V (CI, fast_hot worst).
+       The 1.3 V step in 1 us is the ``supply_step`` bench, run by ``make
+       supply-steps`` (doc/supply_steps.rst): inside the window at every corner
+       and in both ranges except the high range at fast_hot, whose fall reaches
+       1.1179 V.
    * - R4
      - Power-up with EN tied to VIN: VCORE entered the window and fell out
        again for 100 to 200 us.
@@ -428,19 +428,20 @@ README names repeats them.
        in the low range, unchanged). The input pair is 20/2.5 um in four
        fingers, the same area, so it stays in weak inversion at the larger tail.
      - New row ``undershoot_recovery``: within 10 mV of the level before the
-       step 20 us after the undershoot_high step, every corner: 2.5 to 5.5 mV
-       (extracted). ``stability``, every corner, before the VBP decoupling
-       (doc/failures.rst): pm_fast 51.5 deg worst, pm_slow 77.2 deg worst.
+       step 20 us after the undershoot_high step, every corner: 3.5 mV at
+       typical, 5.5 mV worst (CI). ``stability``, every corner (CI): pm_fast
+       51.5 deg worst, pm_slow 76.5 deg worst. Settling to 1% after the
+       high-range step: 12 us at typical (DS in the datasheet; 109 us before).
    * - R6
      - range_change at slow_cold 72 mV: the VBNH kick, VAMP's move at the
        hand-over and the MNI bank's early exit.
      - blocks range_change
      - Not built yet; the range change is the next piece of work. The scaled
        amplifier first made it worse (105 to 116 mV); 5 pF from VBP and from
-       VBPC to VIN in the amplifier brought the typical case to 54.4 mV up and
-       61.0 mV down (scratch runs, doc/failures.rst).
-     - ``range_change`` and ``range_change_1mhz`` stay on signoff/pending with
-       their figures.
+       VBPC to VIN in the amplifier brought it back (doc/failures.rst).
+     - ``range_change`` (CI): 60.9 mV at typical, 71.0 at slow_cold, no value
+       at fast_hot (d_cosim's time reversal); ``range_change_1mhz``: 62.7 to
+       72.1 mV. Both stay on signoff/pending.
    * - R7
      - range_change at typical and 20 MHz stops with d_cosim's "time reversal
        in Icarus Shim VPI".
@@ -452,8 +453,7 @@ README names repeats them.
        fast crossover near 3 MHz.
      - minor
      - None; the 100 ns row holds.
-     - ``undershoot_high``, every corner: 78.8 to 121.5 mV (extracted), against
-       150.
+     - ``undershoot_high``, every corner: 78.8 to 121.5 mV (CI), against 150.
    * - R9
      - The transient benches' settled-start guard (VFB within 3 mV of VREF)
        trips on the amplifier's own offset in mismatch samples.
@@ -486,16 +486,16 @@ Review of the planned changes after the drawn core
      - A 20-unit clamp leg (10/2 um) joins the 2:1 mirror through a switch on
        SEGL_H; its gate rests at ground otherwise, and it conducts only while
        the clamp does, so iq does not change. No start-up aid was built (R4).
-     - ``windup``, both ranges, every corner: 1.1999 to 1.2003 V after release
-       (extracted), against 1.32 V.
+     - ``windup``, both ranges, every corner: at most 1.2003 V after release
+       (CI), against 1.32 V.
    * - Q2
      - Scaled on HI_H, the amplifier would also be fast in hand-over state
        1/0/0, where the small segment regulates: about 17 deg of slow margin.
      - blocks pm_slow_handover
      - The boost legs are switched by SEGL_H, not HI_H; state 1/0/0 keeps the
        60 nA tail.
-     - ``pm_slow_handover`` and ``pm_slow`` at 4.7 nF, every corner (the
-       stability table of C1).
+     - ``pm_slow_handover``, every corner (CI): 77.2 deg worst (state 1/1/0,
+       4.7 nF, fast_hot); state 1/0/0 keeps 80.0 deg or more.
    * - Q3
      - The low range's pm_fast at 100 pF and no load had 1.65 deg to spare, and
        R1's larger units would add gate capacitance on NI and PG_S.
@@ -514,4 +514,6 @@ Review of the planned changes after the drawn core
      - misses the 30-minute aim
      - Each range's line cases run in one deck per corner (six runs in all);
        the 1.3 V steps in 1 us are a make target outside CI.
-     - The timed clean-clone ``.ci/run`` in the README.
+     - The timed clean-clone ``.ci/run`` in the README: 39 minutes, over the
+       aim, mostly the stability deck's operating points at slow_cold
+       (doc/failures.rst).

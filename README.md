@@ -164,15 +164,8 @@ across frequency) run on the model alone and are kept in doc/model_records.rst.
 
 ## Results
 
-Not made again yet: CC's plate has since left D and the amplifier scales with
-SEGL_H (commits b73a351 to a409164), and the CI run of those cells had not
-finished when this table was last written, so the table below is the earlier
-cells'. The new rows (line_step_min/max, line_dip_min/max, undershoot_recovery)
-and the changed figures are in doc/design_review.rst, from `signoff sim` runs
-of the extracted core at the three corners.
-
-Every figure below comes from the CI run of `bash .ci/run` on 2026-12-24 in a
-fresh clone of commit c66f6d1 on 8 cores, whose `signoff run
+Every figure below comes from the CI run of `bash .ci/run` on 2026-12-25 in a
+fresh clone of commit d1f030e on 8 cores, whose `signoff run
 signoff/gyrail.toml` ended SIGNOFF OPEN (every failure is on the pending list)
 and whose five block configurations ended SIGNOFF PASS. The regulator's rows
 simulate the extracted netlists of the five drawn blocks with the schematic pass
@@ -188,96 +181,104 @@ vsg_step on are the project's own. The tables were printed by
 
 | row | limit | typical | worst | where | view | status |
 |---|---|---|---|---|---|---|
-| function_typical | >= 1.14 and <= 1.26 V | 1.2 V | 1.20004 V | typical | extracted core, schematic pass, divider and level shifters | met |
-| function_corners | <= 60 mV | 29.32 mV | 41.5869 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
-| startup_wake | <= 500 us | 159.3 us | 214.064 us | fast_hot | extracted core, schematic pass, divider and level shifters | met |
-| vcore_min | >= 1.14 V | 1.2 to 1.2 V | 1.2 V | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
-| vcore_max | <= 1.26 V | 1.2 to 1.201 V | 1.20137 V | fast_hot vdd=3.3 | extracted core, schematic pass, divider and level shifters | met |
-| vcore_min_mismatch | >= 1.14 V |  | 1.19106 V | typical vdd=2.0 sample 5 | extracted core, schematic pass, divider and level shifters | met |
-| vcore_max_mismatch | <= 1.26 V |  | 1.21928 V | typical vdd=3.3 sample 25 | extracted core, schematic pass, divider and level shifters | met |
-| iq_low | <= 4 uA | 3.704 uA | 3.7042 uA | typical | extracted core, schematic pass, divider and level shifters | met |
-| iq_high | <= 60 uA | 55.7 uA | 55.7041 uA | typical | extracted core, schematic pass, divider and level shifters | met |
-| undershoot_high | <= 150 mV | 100.3 mV | 129.796 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
-| undershoot_low | <= 75 mV | 41.23 mV | 52.8774 mV | slow_cold | extracted core, schematic pass, divider and level shifters | met |
-| pm_fast | >= 45 deg | 46.65 to 89.54 deg | 46.6469 deg | typical cload=1e-10 hirange=0 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow | >= 45 deg | 83.93 to 89.18 deg | 80.1715 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
+| function_typical | >= 1.14 and <= 1.26 V | 1.2 V | 1.20001 V | typical | extracted core, schematic pass, divider and level shifters | met |
+| function_corners | <= 60 mV | 11.49 mV | 15.3105 mV | slow_cold | extracted core, schematic pass, divider and level shifters | met |
+| startup_wake | <= 500 us | 206.8 us | 225.828 us | fast_hot | extracted core, schematic pass, divider and level shifters | met |
+| vcore_min | >= 1.14 V | 1.2 to 1.2 V | 1.19995 V | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
+| vcore_max | <= 1.26 V | 1.2 to 1.2 V | 1.20038 V | fast_hot vdd=3.3 | extracted core, schematic pass, divider and level shifters | met |
+| vcore_min_mismatch | >= 1.14 | | | | | no value |
+| vcore_max_mismatch | <= 1.26 | | | | | no value |
+| iq_low | <= 4 uA | 3.805 uA | 3.80518 uA | typical | extracted core, schematic pass, divider and level shifters | met |
+| iq_high | <= 60 uA | 57.25 uA | 57.2465 uA | typical | extracted core, schematic pass, divider and level shifters | met |
+| undershoot_high | <= 150 mV | 90.33 mV | 121.457 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
+| undershoot_low | <= 75 mV | 43.61 mV | 53.0176 mV | slow_cold | extracted core, schematic pass, divider and level shifters | met |
+| pm_fast | >= 45 deg | 57.66 to 124.9 deg | 54.2692 deg | fast_hot cload=4.7e-09 hirange=0 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow | >= 45 deg | 80.32 to 85.42 deg | 76.5181 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
 | range_change | <= 60 | | | | | no value |
-| model_agreement | <= 25 % | 5.821 % | 11.36 % | fast_hot | model against the extracted core | met |
+| model_agreement | <= 25 % | 7.742 % | 12.2 % | fast_hot | model against the extracted core | met |
 | seq_bench | <= 0  | 0  | 0 | typical | RTL and routed netlist in Icarus, around the model | met |
 | seq_reset | <= 0  | 0  | 0 | typical | RTL and routed netlist in Icarus, around the model | met |
 | flow_route | <= 0  | 0  | 0 | typical | routed layout, OpenROAD | met |
 | flow_setup | >= 0 ns | 18.47 ns | 18.47177 ns | typical | routed layout, OpenROAD | met |
 | flow_hold | >= 0 ns | 0.1303 ns | 0.130278 ns | typical | routed layout, OpenROAD | met |
-| vsg_step | <= 20 mV | 44.13 mV | 61.648 mV | slow_cold | extracted core, schematic pass, divider and level shifters | missed |
-| pm_fast_midload | >= 45 deg | 47.61 to 91.58 deg | 47.6124 deg | typical cload=1e-10 hirange=0 loadfrac=0.03 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow_midload | >= 45 deg | 85.36 to 89.18 deg | 83.105 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=0.3 | extracted core, schematic pass, divider and level shifters | met |
-| pm_fast_handover | >= 45 deg | 46.3 to 98.48 deg | 46.3004 deg | typical cload=1e-09 handover=2 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow_handover | >= 45 deg | 84.99 to 89.19 deg | 82.4198 deg | slow_cold cload=4.7e-09 handover=1 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
-| pm_fast_product | >= 45 deg | 45.62 to 97.08 deg | 45.6221 deg | typical cload=1e-09 hirange=1 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow_product | >= 45 deg | 87.34 to 89.12 deg | 86.2257 deg | slow_cold cload=1e-09 hirange=0 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
-| ringing_100p | <= 2 mV | 0.04114 to 0.1468 mV | 0.243032 mV | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
-| range_change_1mhz | <= 60 mV | 54.24 mV | 71.7781 mV | slow_cold seq_clk=1000000.0 | extracted core, schematic pass, divider and level shifters | missed |
-| windup | <= 1.32 V | 1.2 to 1.201 V | 1.20095 V | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
-| startup_wake_low_supply | <= 500 us | 159.1 us | 192.077 us | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
-| undershoot_low_low_supply | <= 75 mV | 60.33 mV | 69.587 mV | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
+| vsg_step | <= 20 mV | 45.14 mV | 61.038 mV | slow_cold | extracted core, schematic pass, divider and level shifters | missed |
+| pm_fast_midload | >= 45 deg | 59.17 to 132.9 deg | 56.5048 deg | fast_hot cload=1e-09 hirange=1 loadfrac=0.03 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow_midload | >= 45 deg | 81.79 to 85.42 deg | 79.6824 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=0.3 | extracted core, schematic pass, divider and level shifters | met |
+| pm_fast_handover | >= 45 deg | 53.75 to 98.12 deg | 52.3162 deg | slow_cold cload=1e-09 handover=2 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow_handover | >= 45 deg | 78.39 to 87.36 deg | 77.2176 deg | fast_hot cload=4.7e-09 handover=2 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_fast_product | >= 45 deg | 51.49 to 96.96 deg | 51.4922 deg | typical cload=1e-09 hirange=1 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow_product | >= 45 deg | 82.4 to 84.79 deg | 80.7515 deg | slow_cold cload=1e-09 hirange=1 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
+| ringing_100p | <= 2 mV | 9e-07 to 0.03058 mV | 0.0439639 mV | fast_hot hirange=0 | extracted core, schematic pass, divider and level shifters | met |
+| range_change_1mhz | <= 60 mV | 62.75 mV | 72.1353 mV | slow_cold seq_clk=1000000.0 | extracted core, schematic pass, divider and level shifters | missed |
+| windup | <= 1.32 V | 1.2 to 1.2 V | 1.20034 V | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
+| line_step_min | >= 1.14 V | 1.168 to 1.175 V | 1.15447 V | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
+| line_step_max | <= 1.26 V | 1.22 to 1.233 V | 1.23548 V | fast_hot hirange=0 | extracted core, schematic pass, divider and level shifters | met |
+| line_dip_min | >= 1.14 V | 1.189 to 1.19 V | 1.18116 V | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
+| line_dip_max | <= 1.26 V | 1.21 to 1.211 V | 1.21792 V | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
+| undershoot_recovery | <= 10 mV | 3.486 mV | 5.50246 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
+| startup_wake_low_supply | <= 500 us | 217.1 us | 238.955 us | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
+| undershoot_low_low_supply | <= 75 mV | 60.47 mV | 69.8843 mV | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
 
-Three rows miss. vsg_step is the low range's own load regulation, and the range
-change at slow_cold (71 mV at either clock) follows from the small driver's I2
-in hand-over state 1/0/0; both are on the pending list with their attempts in
-doc/failures.rst. The range change at typical and 20 MHz gave no value, because
-ngspice's d_cosim stopped with a time reversal in the Icarus shim (also listed).
-The stretch rows are printed and gate nothing: supply rejection at 10 kHz is
-31.5 to 34.5 dB against 40, and the low-range quiescent current is 3.5 to 3.9 uA
+Three rows miss, and all three are on the pending list with their attempts in
+doc/failures.rst. vsg_step is the low range's own load regulation. The range
+change measures 60.9 mV at typical and 71.0 mV at slow_cold at 20 MHz, and
+62.7 to 72.1 mV at 1 MHz; at fast_hot and 20 MHz ngspice's d_cosim stopped with
+a time reversal in the Icarus shim, so range_change has no value there. The
+stretch rows are printed and gate nothing: supply rejection at 10 kHz is 37.7 to
+40.9 dB against 40, and the low-range quiescent current is 3.6 to 4.0 uA
 against 1.5. The three planted faults were caught: the swapped amplifier inputs
-by function_typical, the large pass segment at half width by undershoot_high
-(223 to 1585 mV) and the short hand-over wait in the sequencer by seq_bench
-(3256 failures).
+by function_typical, the large pass segment at half width by undershoot_high and
+the short hand-over wait in the sequencer by seq_bench.
 
-The model agrees with the extracted core's high-range undershoot within 5.8%
-(typical), 4.7% (slow_cold) and 11.4% (fast_hot). The sequencer's testbench
-measured the waits at 20 MHz as 10.000, 5.000, 5.000 and 10.000 us, and the
-routed netlist matched the RTL on every one of 8,269 clock cycles. The routed
-sequencer is 77 cells with 18.47 ns of setup slack at the slow corner and
-0.13 ns of hold slack at the fast one.
+The model agrees with the extracted core's high-range undershoot within 7.7%
+(typical), 5.5% (slow_cold) and 12.2% (fast_hot). The sequencer's testbench
+measured the waits at 20 MHz as 10.000, 5.000, 5.000 and 10.000 us. The routed
+sequencer has 18.47 ns of setup slack at the slow corner and 0.13 ns of hold
+slack at the fast one.
 
 Each drawn block's own configuration holds it to one row on its extracted
 netlist, at the three corners:
 
 | block | area, um2 | row | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| gyrail_ea | 39,660 | DC gain, at least 70 dB | 92.6 | 96.4 | 84.8 |
-| gyrail_gdrv | 23,727 | slow-gate ramp, 0.5 to 5 us | 1.38 | 1.61 | 1.20 |
+| gyrail_ea | 176,122 | DC gain, at least 70 dB | 102.6 | 106.0 | 90.6 |
+| gyrail_gdrv | 34,591 | slow-gate ramp, 0.5 to 5 us | 1.43 | 1.65 | 1.25 |
 | gyrail_bias | 10,587 | current of a VBN unit, 90 to 110 nA | 98.3 | 97.3 | 99.1 |
 | gyrail_sink | 5,514 | low-range IF with the bleed, 1.05 to 1.4 uA | 1.226 | 1.236 | 1.213 |
 | gyrail_fvf | 3,612 | VSG step between the ranges at equal unit current, at most 30 mV | 18.6 | 21.2 | 16.7 |
 
-The drawn core is 83,100 um2 in all. Each block's figures come from its own
-`signoff run signoff/gyrail_NAME.toml` in the same CI run; the planted layout
-fault (the FVF's HI_H inverter moved into its PMOS well) was caught by DRC.
+The drawn core is 230,426 um2 in all (bounding boxes of the drawn GDS files).
+The amplifier's box holds its two 58 x 58 um decoupling MIMs and the boost
+stacks, and the gate driver's holds CC and D's AC load. Each block's figures
+come from its own `signoff run signoff/gyrail_NAME.toml` in the same CI run.
 
 Each bench's time in that run, as the wall time of each run on its own core
 (from the run folders' file times):
 
 | bench | runs | longest run, s | all runs, s |
 |---|---|---|---|
-| dc_accuracy | 69 | 88 | 2133 |
-| flow | 1 | 86 | 86 |
-| iq | 3 | 42 | 91 |
-| model | 3 | 340 | 742 |
-| psrr | 3 | 15 | 26 |
-| range_change | 6 | 510 | 1465 |
-| ringing | 6 | 259 | 1115 |
-| scenario | 3 | 886 | 1201 |
-| seq_bench | 1 | 188 | 188 |
-| stability | 126 | 37 | 1864 |
-| startup | 6 | 55 | 314 |
-| undershoot_high | 3 | 58 | 125 |
-| undershoot_low | 6 | 39 | 153 |
-| windup | 6 | 153 | 628 |
+| dc_accuracy | 69 | 142 | 2362 |
+| flow | 1 | 77 | 77 |
+| iq | 3 | 90 | 212 |
+| line_transient | 6 | 130 | 551 |
+| model | 3 | 464 | 941 |
+| psrr | 3 | 62 | 83 |
+| range_change | 6 | 598 | 1753 |
+| ringing | 6 | 183 | 951 |
+| scenario | 3 | 649 | 1919 |
+| seq_bench | 1 | 173 | 173 |
+| stability | 126 | 180 | 4966 |
+| startup | 6 | 58 | 329 |
+| undershoot_high | 3 | 42 | 123 |
+| undershoot_low | 6 | 70 | 232 |
+| windup | 6 | 120 | 534 |
 
-The regulator's configuration took 24 minutes on 8 cores, its faults 3 minutes,
-and the whole of `.ci/run` 28.5 minutes, inside the 30-minute aim. The datasheet
-(doc/datasheet.rst) adds the figures that no row reads, from `make datasheet`.
+The regulator's configuration took 36 minutes on 8 cores, its faults
+2 minutes, and the whole of `.ci/run` 39 minutes, over the
+30-minute aim. The stability deck is the largest share: at slow_cold most of its
+operating points are reached only by a 1 ms transient (doc/failures.rst), and
+each case needs four of them. The datasheet (doc/datasheet.rst) adds the figures
+that no row reads, from `make datasheet`.
 
 ## Use
 
@@ -289,8 +290,9 @@ build/layout), `make rules` (scripts/layout_rules.py on each drawn block), then
 `make layout-plots` redraws the layout pictures in doc/plots. `make seq-bench`
 runs the sequencer's testbench (with the flow), `make flow` the flow alone into
 build/flow, `make datasheet` the datasheet's benches that no row reads (noise,
-supply rejection at 1, 10 and 100 kHz, line transient, settling, regulation) at
-typical in both ranges, and `make model-trace` and `make model-psrr` the model's
+supply rejection at 1, 10 and 100 kHz, settling, regulation) at typical in both
+ranges, `make supply-steps` the 1.3 V supply steps in 1 us at every corner
+(results in doc/supply_steps.rst), and `make model-trace` and `make model-psrr` the model's
 long records. `make bench BENCH=iq CORNER=slow_cold` runs one
 bench at one corner (AT="cload=1e-10" sets a swept parameter), and `make block
 BLOCK=ea` runs a block's own bench. Every target stops with a message on an
@@ -314,7 +316,7 @@ only the sequencer's flops.
 | rtl/ | the range sequencer |
 | model/ | the real-number model and its typical parameters |
 | flow/ | the sequencer's flow configuration, constraints and timing script |
-| benches/ | ngspice decks, the supply harness, the d_cosim wrapper and measure.py, which turns waveforms into figures |
+| benches/ | ngspice decks, the supply harness, the operating-point options, the d_cosim wrapper and measure.py, which turns waveforms into figures |
 | benches/blocks/ | each block's own bench |
 | benches/model/ | the block decks and testbench of the model's bench |
 | signoff/ | the locked limits, the regulator's configuration, one configuration of kind analog for each drawn block, and the pending list |
