@@ -47,8 +47,8 @@ All figures are from the extracted core, with 1 nF on VCORE.
      - 1.1999 to 1.2004 V
      - CI
    * - settled VCORE over 30 mismatch samples, typical, both supply ends
-     - 1.191 to 1.219 V
-     - 1.191 to 1.219 V
+     - 1.191 to 1.210 V
+     - 1.191 to 1.210 V
      - CI
    * - load regulation, 0 to full load, typical
      - 1 uV (0.02 mV/mA)

@@ -514,6 +514,6 @@ Review of the planned changes after the drawn core
      - misses the 30-minute aim
      - Each range's line cases run in one deck per corner (six runs in all);
        the 1.3 V steps in 1 us are a make target outside CI.
-     - The timed clean-clone ``.ci/run`` in the README: 39 minutes, over the
+     - The timed clean-clone ``.ci/run`` in the README: 38 minutes, over the
        aim, mostly the stability deck's operating points at slow_cold
        (doc/failures.rst).

@@ -186,8 +186,8 @@ vsg_step on are the project's own. The tables were printed by
 | startup_wake | <= 500 us | 206.8 us | 225.828 us | fast_hot | extracted core, schematic pass, divider and level shifters | met |
 | vcore_min | >= 1.14 V | 1.2 to 1.2 V | 1.19995 V | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
 | vcore_max | <= 1.26 V | 1.2 to 1.2 V | 1.20038 V | fast_hot vdd=3.3 | extracted core, schematic pass, divider and level shifters | met |
-| vcore_min_mismatch | >= 1.14 | | | | | no value |
-| vcore_max_mismatch | <= 1.26 | | | | | no value |
+| vcore_min_mismatch | >= 1.14 V |  | 1.1914 V | typical vdd=2.0 sample 6 | extracted core, schematic pass, divider and level shifters | met |
+| vcore_max_mismatch | <= 1.26 V |  | 1.21037 V | typical vdd=2.0 sample 27 | extracted core, schematic pass, divider and level shifters | met |
 | iq_low | <= 4 uA | 3.805 uA | 3.80518 uA | typical | extracted core, schematic pass, divider and level shifters | met |
 | iq_high | <= 60 uA | 57.25 uA | 57.2465 uA | typical | extracted core, schematic pass, divider and level shifters | met |
 | undershoot_high | <= 150 mV | 90.33 mV | 121.457 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
@@ -201,7 +201,7 @@ vsg_step on are the project's own. The tables were printed by
 | flow_route | <= 0  | 0  | 0 | typical | routed layout, OpenROAD | met |
 | flow_setup | >= 0 ns | 18.47 ns | 18.47177 ns | typical | routed layout, OpenROAD | met |
 | flow_hold | >= 0 ns | 0.1303 ns | 0.130278 ns | typical | routed layout, OpenROAD | met |
-| vsg_step | <= 20 mV | 45.14 mV | 61.038 mV | slow_cold | extracted core, schematic pass, divider and level shifters | missed |
+| vsg_step | <= 20 mV | 45.14 mV | 61.039 mV | slow_cold | extracted core, schematic pass, divider and level shifters | missed |
 | pm_fast_midload | >= 45 deg | 59.17 to 132.9 deg | 56.5048 deg | fast_hot cload=1e-09 hirange=1 loadfrac=0.03 | extracted core, schematic pass, divider and level shifters | met |
 | pm_slow_midload | >= 45 deg | 81.79 to 85.42 deg | 79.6824 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=0.3 | extracted core, schematic pass, divider and level shifters | met |
 | pm_fast_handover | >= 45 deg | 53.75 to 98.12 deg | 52.3162 deg | slow_cold cload=1e-09 handover=2 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
@@ -257,24 +257,24 @@ Each bench's time in that run, as the wall time of each run on its own core
 
 | bench | runs | longest run, s | all runs, s |
 |---|---|---|---|
-| dc_accuracy | 69 | 142 | 2362 |
-| flow | 1 | 77 | 77 |
-| iq | 3 | 90 | 212 |
-| line_transient | 6 | 130 | 551 |
-| model | 3 | 464 | 941 |
-| psrr | 3 | 62 | 83 |
-| range_change | 6 | 598 | 1753 |
-| ringing | 6 | 183 | 951 |
-| scenario | 3 | 649 | 1919 |
-| seq_bench | 1 | 173 | 173 |
-| stability | 126 | 180 | 4966 |
-| startup | 6 | 58 | 329 |
-| undershoot_high | 3 | 42 | 123 |
-| undershoot_low | 6 | 70 | 232 |
-| windup | 6 | 120 | 534 |
+| dc_accuracy | 69 | 116 | 2325 |
+| flow | 1 | 72 | 72 |
+| iq | 3 | 63 | 142 |
+| line_transient | 6 | 130 | 554 |
+| model | 3 | 412 | 813 |
+| psrr | 3 | 39 | 59 |
+| range_change | 6 | 578 | 1662 |
+| ringing | 6 | 176 | 838 |
+| scenario | 3 | 600 | 1782 |
+| seq_bench | 1 | 136 | 136 |
+| stability | 126 | 181 | 4593 |
+| startup | 6 | 65 | 338 |
+| undershoot_high | 3 | 39 | 107 |
+| undershoot_low | 6 | 65 | 224 |
+| windup | 6 | 110 | 489 |
 
-The regulator's configuration took 36 minutes on 8 cores, its faults
-2 minutes, and the whole of `.ci/run` 39 minutes, over the
+The regulator's configuration took 34 minutes on 8 cores, its faults
+2 minutes, and the whole of `.ci/run` 38 minutes, over the
 30-minute aim. The stability deck is the largest share: at slow_cold most of its
 operating points are reached only by a 1 ms transient (doc/failures.rst), and
 each case needs four of them. The datasheet (doc/datasheet.rst) adds the figures
