@@ -34,7 +34,7 @@ rsof sofs SEGS_OFF 1k
 
 * load: loadfrac of 50 uA or 3 mA, and cload of MIM. The current folds back
 * below about 0.1 V, as a core's does; at 1.2 V tanh(24) leaves it exact. An
-* ideal source let the operating point's Newton steps pull VCORE to -2.4 V.
+* ideal source pulled VCORE to -2.4 V in ngspice's transient fallback.
 bload VCORE 0 i={loadfrac*(hirange > 0.5 ? 3m : 50u)}*tanh(v(VCORE)/0.05)
 xcl VCORE 0 cap_cmim w={sqrt(cload/1.5e-15)*1u} l={sqrt(cload/1.5e-15)*1u}
 
