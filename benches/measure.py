@@ -153,9 +153,9 @@ def phase_margin(freq, gain):
 
     T is the return ratio with the loop's own inversion taken out, so a loop with
     negative feedback has a phase near 0 where its gain is high, and the margin is
-    its distance from -180 degrees (negative for positive feedback). The fast loop,
-    broken with the slow loop closed, has little gain at DC because the slow loop
-    holds VCORE there, so only falling crossings count.
+    its distance from -180 degrees (negative for positive feedback). Only falling
+    crossings count, so a gain that rises through unity below a loop's band is
+    not read as a crossover.
     """
     peak = max(abs(value) for value in gain)
     if peak <= 1:

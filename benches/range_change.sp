@@ -6,7 +6,7 @@
 .model gyrail_seq_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/gyrail_seq.vvp"] delay=100p
 
-xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB gyrail
+xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB VCORE gyrail
 * start the operating point from the regulating state; the loops also have a state with VAMP at ground
 .nodeset v(VCORE)=1.2 v(xdut.vamp)=0.45 v(VFB)=0.6
 ven ens 0 {vdd}

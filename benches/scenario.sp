@@ -5,7 +5,7 @@
 .model gyrail_seq_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/gyrail_seq.vvp"] delay=100p
 
-xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB gyrail
+xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB VCORE gyrail
 
 * enable at 10 us, VIN domain
 ven ens 0 pwl(0 0 10u 0 11u {vdd})

@@ -1,4 +1,4 @@
-* gyrail loop gains, fast loop broken at VSNS and slow loop at VFB (Middlebrook double injection)
+* gyrail loop gains, fast loop broken at the pass drain and slow loop at VFB (Middlebrook double injection)
 .param cload=1n hirange=0 loadfrac=0 handover=0
 * handover 1 holds bias high with the small segment alone (sequencer state 1/0/0),
 * handover 2 adds the large segment's driver (1/1/0); both in the low range's load
@@ -9,16 +9,19 @@
 .param range_bias={max(hirange,min(handover,1))} range_segl={max(hirange,handover>1.5?1:0)} range_soff={hirange}
 .include benches/harness.inc
 
-* the regulator, with the slow loop broken between VFBE and VFBD
-xdut VIN 0 VCORE SNSIN VREF IBIAS VIN BIAS_HI SEGL_EN SEGS_OFF FBE FBX gyrail
+* the regulator, with the slow loop broken between VFBE and VFBD and the fast
+* loop between VCORE and VPASS
+xdut VIN 0 VCORE VSNS VREF IBIAS VIN BIAS_HI SEGL_EN SEGS_OFF FBE FBX VPASS gyrail
 
 * start the operating point from the regulating state
 .nodeset v(VCORE)=1.2 v(xdut.vamp)=0.4 v(FBX)=0.6 v(FBE)=0.6
 .nodeset v(xdut.f)=0.45 v(xdut.d)={vdd-0.9} v(xdut.xgdrv.ni)=0.7 v(xdut.pg_s)={vdd-0.6*(1-hirange)} v(xdut.pg_l)={vdd-0.7*hirange}
 
-* fast-loop break: harness.inc's sense line VSNS on the VCORE side, the sense pin SNSIN
-vinjf SNSIN VSNS dc 0 ac 0
-iinjf 0 VSNS dc 0 ac 0
+* Fast-loop break at the pass segments' drain: every fast path from VCORE back
+* to the pass gate (MCG1's sense through VSNS, CC into F, the slow loop) starts
+* on the load side, VCORE, and returns through the drain, VPASS.
+vinjf VCORE VPASS dc 0 ac 0
+iinjf 0 VPASS dc 0 ac 0
 
 * slow-loop break: divider side FBX, amplifier side FBE
 vinjs FBE FBX dc 0 ac 0
@@ -43,10 +46,16 @@ xcl VCORE 0 cap_cmim w={sqrt(cload/1.5e-15)*1u} l={sqrt(cload/1.5e-15)*1u}
 .control
 set num_threads=1
 
+* Each AC analysis solves the operating point again. Where the direct iteration
+* fails (the low range with load at slow_cold), gmin and source stepping fail too
+* and cost more than the transient that follows, so this deck goes straight to a
+* 0.5 ms transient, which leaves the margins within 0.05 deg of the 1 ms one.
+optran 0 0 0 0.2u 0.5m 0
+
 * fast loop
 alter @vinjf[acmag] = 1
 ac dec 20 1 10g
-let tv = -v(vsns)/v(snsin)
+let tv = -v(vpass)/v(vcore)
 alter @vinjf[acmag] = 0
 alter @iinjf[acmag] = 1
 ac dec 20 1 10g

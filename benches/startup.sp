@@ -2,7 +2,7 @@
 .include benches/harness.inc
 .include cells/gyrail.spice
 
-xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB gyrail
+xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB VCORE gyrail
 
 * The run starts from a discharged chip with the battery connected at t = 0
 * (uic, no operating point), because an operating point of the off state only

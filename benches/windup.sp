@@ -4,7 +4,7 @@
 .include benches/harness.inc
 .include cells/gyrail.spice
 
-xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB gyrail
+xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB VCORE gyrail
 * start the operating point from the regulating state; the loops also have a state with VAMP at ground
 .nodeset v(VCORE)=1.2 v(xdut.vamp)=0.45 v(VFB)=0.6
 ven ens 0 {vdd}

@@ -1,14 +1,15 @@
 * gyrail: the regulator's analog top, included by the benches
-* VFBE (amplifier input) and VFBD (divider output) are one net in use; the
-* stability bench breaks the slow loop between them.
-.subckt gyrail VIN VSS VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFBE VFBD
+* VFBE (amplifier input) and VFBD (divider output) are one net in use, and so are
+* VPASS (the pass segments' drain) and VCORE; the stability bench breaks the slow
+* loop between the first two and the fast loop between the last two.
+.subckt gyrail VIN VSS VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFBE VFBD VPASS
 
 xbias VIN VSS IBIAS EN HI_H VBN VBNC VBP VBPC VBNA VBC VBNH VBNB VBPB gyrail_bias
 xea VIN VSS VREF VFBE VAMP VBNA VBNC VBP VBPC EN VCORE SEGL_H gyrail_ea
 xfvf VSNS VCORE VAMP F D VBC HI_H VSS gyrail_fvf
 xsink F VSS VBN VBNC VBNH VBNB HI_H gyrail_sink
-xgdrv VIN VSS VCORE D F PG_S PG_L SEGL_H SOFF_H HI_H VBP VBC VBN VBPB VBNB gyrail_gdrv
-xpass VIN VCORE PG_S PG_L gyrail_pass
+xgdrv VIN VSS VCORE D F PG_S PG_L SEGL_H SOFF_H HI_H VBP VBPC VBC VBN VBPB VBNB gyrail_gdrv
+xpass VIN VPASS PG_S PG_L gyrail_pass
 xdiv VCORE VFBD VSS gyrail_div
 xls VIN VSS VCORE BIAS_HI SEGL_EN SEGS_OFF HI_H SEGL_H SOFF_H VBP gyrail_lshift
 

@@ -43,6 +43,19 @@ xp6c VBC VBPC P6 VIN sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcd1 VBC VBC C1 VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcd2 C1 C1 VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
+* High range: three more units of current and of diode keep VBC's level and make
+* it four times stiffer. At 100 nA the gate charge of MCG2 and the cascodes sagged
+* VBC by 60 mV in the full-load step and added about 35 mV of undershoot; a VBC
+* held by a capacitor gave the same step 45 mV less but left the fast loop at
+* 100 pF with under 20 deg, because VBC's ride on F above a few MHz lowers MCG2's
+* high-frequency gain.
+xp6h P6H VBP VIN VIN sg13_hv_pmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xp6hc P6HC VBPC P6H VIN sg13_hv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xs6 VBC HI_H P6HC VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcd1h VBC VBC C1H VSS sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xcd2h C1H C1H SH VSS sg13_hv_nmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xs6d SH HI_H VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * VBNH: the sink leg's own gate diode
 xp7 VBNH VBP VIN VIN sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnhd VBNH VBNH VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u

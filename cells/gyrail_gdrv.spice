@@ -1,11 +1,13 @@
 * gyrail_gdrv: level shift of I2, the common-source gate drivers and CC
-.subckt gyrail_gdrv VIN VSS VCORE D F PG_S PG_L SEGL_H SOFF_H HI_H VBP VBC VBN VBPB VBNB
+.subckt gyrail_gdrv VIN VSS VCORE D F PG_S PG_L SEGL_H SOFF_H HI_H VBP VBPC VBC VBN VBPB VBNB
 
-* fold load and mirror, k = 3; wide enough that D stays near 0.9 V at 16 uA, 2.0 V
-xmpi D D VIN VIN sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmpm1 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmpm2 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmpm3 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Fold load and mirror, k = 3, wide enough that D stays near 0.9 V at 16 uA and
+* 2.0 V. D's pole is the one the fast loop feels most, so the four gates on it
+* are the hv minimum length.
+xmpi D D VIN VIN sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmpm1 NI D VIN VIN sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmpm2 NI D VIN VIN sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmpm3 NI D VIN VIN sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * Low-range bleed. The sink draws 200 nA more at F and the plate hold 100 nA at D;
 * 275 nA comes back in at D here, so MPI carries 25 nA more, and 3 x 25 nA leaves
@@ -14,27 +16,39 @@ xmpm3 NI D VIN VIN sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=2.04p ps=12.68u pd=
 xbld D VBPB VIN VIN sg13_hv_pmos w=2.75u l=4u as=0.935p ad=0.935p ps=6.18u pd=6.18u
 xbln NI VBNB VSS VSS sg13_hv_nmos w=0.75u l=4u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
+* High-range bleed: 1 uA into D for the sink's 1 uA at F. A small cascode puts
+* its drain on D in place of the source's: D is the fast loop's most sensitive
+* node, and the source and switch behind a plain switch cost 3 deg at 100 pF.
+xbhs BH VBP VIN VIN sg13_hv_pmos w=10u l=4u ng=2 as=1.7p ad=1.7p ps=12.04u pd=12.04u
+xbhw BC HIB BH VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbhc D VBPC BC VIN sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xihp HIB HI_H VIN VIN sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xihn HIB HI_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * driver input diode: unit, and a 15-unit bank in the high range, so that NI and
 * the small driver's current stay put when IF and I2 scale by 16
 xmni NI NI VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnib NI NI NB VSS sg13_hv_nmos w=7.5u l=0.5u ng=15 as=2.55p ad=2.55p ps=16.4u pd=16.4u
 xswn NB HI_H VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* small-segment driver, twice the unit. Its switch has two legs: the small
+* Small-segment driver, twice the unit. Its switch has two legs: the small
 * driver stays on unless SOFF_H and SEGL_H are both high, so SEGS_OFF alone can
-* never leave both drivers off.
-xmnds PG_S NI SS VSS sg13_hv_nmos w=1.0u l=0.5u ng=2 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* never leave both drivers off. Without the cascode, DIBL at 0.5 um raised the
+* driver's ratio from about 2.7 at 2.0 V to 6.4 at 3.3 V, which starved NI and D
+* and left the low range 23 deg at -40 C, 100 pF and no load.
+xmnds DSC NI SS VSS sg13_hv_nmos w=1.0u l=0.5u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmndsc PG_S VBC DSC VSS sg13_hv_nmos w=2.0u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xsws SS SOFFB VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xswsl SS SEGLB VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xisp SOFFB SOFF_H VIN VIN sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xisn SOFFB SOFF_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* large-segment driver, 4.5 times the 16-unit diode: 216 uA at most from IF = 16 uA
-xmndl DL NI SL VSS sg13_hv_nmos w=36u l=0.5u ng=72 as=6.12p ad=6.12p ps=44.7u pd=44.7u
+* large-segment driver, 6.75 times the 16-unit diode: 320 uA at most from IF = 16 uA
+xmndl DL NI SL VSS sg13_hv_nmos w=54u l=0.5u ng=108 as=9.18p ad=9.18p ps=67u pd=67u
 * cascode on VBC keeps MND_L's gate-drain capacitance, times the NI-to-PG gain, off NI
-xmndc PG_L VBC DL VSS sg13_hv_nmos w=36u l=0.5u ng=4 as=6.12p ad=6.12p ps=44.7u pd=44.7u
-* switch drops under 20 mV at 220 uA
-xswl SL SEGLR VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=6.8p ad=6.8p ps=47.4u pd=47.4u
+xmndc PG_L VBC DL VSS sg13_hv_nmos w=54u l=0.5u ng=6 as=9.18p ad=9.18p ps=67u pd=67u
+* switch drops under 20 mV at 320 uA
+xswl SL SEGLR VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6 as=10.2p ad=10.2p ps=71.4u pd=71.4u
 xilp SEGLB SEGL_H VIN VIN sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xiln SEGLB SEGL_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * slow gate: a 100 nA unit charges the switch gate and xcr, so the large driver
@@ -47,21 +61,24 @@ xcr SEGLR VSS cap_cmim w=7u l=7u
 * gate loads: diodes mirrored by their segments, RG sets the no-load gate pole
 xmpds PG_S PG_S VIN VIN sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrgs VIN PG_S VSS rhigh w=0.5u l=470u
-xmpdl PG_L PG_L VIN VIN sg13_hv_pmos w=5.4u l=0.4u as=1.84p ad=1.84p ps=11.5u pd=11.5u
-* 20 kohm: the gate pole at no load clears the 1 nF crossover
-xrgl VIN PG_L VSS rhigh w=0.5u l=6.8u
+* MPD_L is a twentieth of the large segment. At 40 the gate pole sat near 80 MHz
+* at full load and lower at a tenth of it, where 100 pF crosses over.
+xmpdl PG_L PG_L VIN VIN sg13_hv_pmos w=10.8u l=0.4u as=3.67p ad=3.67p ps=22.3u pd=22.3u
+* 21.5 kohm of rppd, which holds its value over temperature; rhigh's rose by a
+* third at slow_cold and pulled the no-load gate pole down with it
+xrgl VIN PG_L VSS rppd w=0.5u l=42u
 
-* CC, 6.3 pF from VCORE: D, NI, PG and the pass invert once, so CC closes a
-* local loop that sets the crossover near 3 MHz at 100 pF. Its plate goes to F,
-* MCG2's source, rather than to D, because D sits one VSG below VIN and every
-* supply slope drove CC dVIN/dt into the fold.
-xcc VCORE CCB cap_cmim w=65u l=65u
-* About 6.5 kohm in series: with none, hand-over state 1/1/0 fell to 16 deg;
-* 10 kohm left the extracted core 33 deg at slow_cold, 100 pF and 300 uA, where
-* the wiring on NI and D adds poles inside CC's loop; 5 kohm cost state 1/1/0 at
-* 1 nF (49 deg). Swept on the extracted core.
+* CC, 38 pF from VCORE to F, MCG2's source, while the large driver is enabled.
+* Above a few MHz it drives F from VCORE, so F's own pole leaves the fast loop.
+* It also loads F, which at light load, where MCG2 carries only 1 to 2 uA against
+* MCG1's 15, costs phase between gm2/CC and gm1/CC; at 38 pF that band lies below
+* the 1 nF crossover. The plate never sits on D, which is one VSG below VIN and
+* would take CC dVIN/dt on every supply slope.
+xcc VCORE CCB cap_cmim w=160u l=160u
+* 1.4 kohm of rppd in series, flat over temperature: rhigh's third more at -40 C
+* cost 8 deg at 100 pF and a tenth of full load
 xccs CCB SEGL_H CCR VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=12u pd=12u
-xccr CCR F VSS rhigh w=0.5u l=2.2u
+xccr CCR F VSS rppd w=0.5u l=2.5u
 
 * Plate hold while the large driver is off: a common-gate copy of MCG2 at
 * 100 nA, so that HOLD sits near F and the SEGL_H edge kicks little. VBN sets its

@@ -115,8 +115,10 @@ Start-up, range change and overload
 
 VCORE enters 1.14 to 1.26 V and stays there 207 us after EN at typical, and
 within 239 us at every corner and both supply ends (CI, from a discharged chip
-with the battery connected 10 us before EN). EN is a VIN-domain input. The range inputs are held low by the level shifters while VCORE is
-absent, so the regulator always starts in the low range.
+with the battery connected 10 us before EN). EN is a VIN-domain input. The range inputs are held low by the level shifters
+while VCORE is absent, so the regulator always starts in the low range. The load
+must stay within the low range's 50 uA until VCORE is inside the window and the
+core has asked for the high range; a larger load holds VCORE below the window.
 
 A range change at 50 uA, climb and descent, with the sequencer in the loop:
 
@@ -152,7 +154,11 @@ Icarus shim, so it gives no value.
 
 A short on VCORE (2 ohm through a wide switch) held for 1 ms does not wind up
 the slow loop. After release VCORE rises at the amplifier's slew rate and peaks
-at 1.2003 V at worst, in either range and at every corner (CI).
+at 1.2003 V at worst, in either range and at every corner (CI). This holds
+while the range inputs stay high through the short. With the inputs on VCORE,
+as the sequencer drives them, the regulator comes back in the low range, and
+VCORE returns to the window only if the load stays within 50 uA until the core
+asks for the high range again.
 
 .. image:: plots/range_change.png
 .. image:: plots/startup.png

@@ -178,7 +178,7 @@ class Block:
                 self.mos(name)
         self.mos(first + letters[0], dummy=dummy)
 
-    # rhigh in upright segments in series, its first pad brought out to the left
+    # rhigh or rppd in upright segments in series, its first pad brought out to the left
     def resistor(self, name, segments=1):
         nets, model, params = self.devices[name]
         first, second, bulk = nets
@@ -187,7 +187,7 @@ class Block:
         self.drawn.add(name)
         self.lane()
         x0 = self.x + GAP
-        self.place('rhigh', {'w': params['w'], 'l': f'{length}u', 'NumberOfSegments': segments,
+        self.place(model, {'w': params['w'], 'l': f'{length}u', 'NumberOfSegments': segments,
                              'SegmentSpacing': '2u'}, x0, 0)
         self.rect(METAL1, x0 - 0.8, -0.41, x0 + 0.48, -0.15)
         self.stub(first, x0 - 0.6, -0.28)
@@ -197,18 +197,20 @@ class Block:
         self.x = x0 + 2.0 * segments - 0.5
         self.height(length + 0.5)
 
-    # MIM units in parallel in a line under the row, strapped up through the gaps between devices
-    def mim(self, name, units):
+    # MIM units in parallel in a line under the row, strapped up through the gaps between devices;
+    # aspect makes them taller than wide where the row is too short for squares
+    def mim(self, name, units, aspect=1):
         nets, model, params = self.devices[name]
         top, bottom = nets
         self.drawn.add(name)
-        side = round((um(params['w']) * um(params['l']) / units) ** 0.5, 2)
+        side = round((um(params['w']) * um(params['l']) / units / aspect) ** 0.5, 2)
+        tall = round(side * aspect, 2)
         edge = -11.5
         for unit in range(units):
             first = min(lane for lane in self.lanes if lane >= self.mim_x + 1.5)
             second = min(lane for lane in self.lanes if lane >= first + 4.0)
             x = first - 1.5
-            self.place('cmim', {'w': f'{side}u', 'l': f'{side}u'}, x, edge - side)
+            self.place('cmim', {'w': f'{side}u', 'l': f'{tall}u'}, x, edge - tall)
 
             # bottom plate tab on Metal5
             self.rect(METAL5, first - 1.0, edge, first + 1.0, edge + 3.0)
@@ -271,8 +273,10 @@ def gyrail_sink():
     block.mos('xmcm1', 1)
     block.mos('xmcm2', 8)
     block.mos('xmcm2', 1, dummy='VSS')
+    block.mos('xmbhc')
+    block.mos('xmbh')
 
-    block.tracks(['VSS', 'F', 'VBN', 'VBNH', 'VBNC', 'VBNB', 'HI_H', 'S1', 'S2', 'S3', 'S4'])
+    block.tracks(['VSS', 'F', 'VBN', 'VBNH', 'VBNC', 'VBNB', 'HI_H', 'S1', 'S2', 'S3', 'S4', 'S6'])
     return block
 
 
@@ -403,7 +407,7 @@ def gyrail_bias():
     for name in ('xnad', 'xnhd', 'xnbd', 'xn9'):
         block.mos(name)
     block.mos('xnad', dummy='VSS')
-    for name in ('xs5', 'xncd', 'xcd1', 'xcd2'):
+    for name in ('xs5', 'xncd', 'xcd1', 'xcd2', 'xcd1h', 'xcd2h', 'xs6d'):
         block.mos(name)
 
     block.fold()
@@ -413,11 +417,12 @@ def gyrail_bias():
     for name in ('xp3', 'xp4', 'xp5', 'xpd', 'xp6', 'xp7', 'xp8'):
         block.mos(name)
     block.mos('xpd', dummy='VIN')
-    for name in ('xp4c', 'xp5c', 'xp6c', 'xs8', 'xpcd', 'xpbd'):
+    for name in ('xp4c', 'xp5c', 'xp6c', 'xs8', 'xpcd', 'xpbd', 'xp6h', 'xp6hc', 'xs6'):
         block.mos(name)
 
     block.tracks(['VSS', 'VIN', 'EN_H', 'ENB', 'HI_H', 'HIB', 'IBIAS', 'VBN', 'VBP', 'VBPC', 'VBNC',
-                  'VBNA', 'VBC', 'VBNH', 'VBNB', 'VBPB', 'P4', 'P5', 'P5C', 'P6', 'C1', 'P8'])
+                  'VBNA', 'VBC', 'VBNH', 'VBNB', 'VBPB', 'P4', 'P5', 'P5C', 'P6', 'C1', 'P8',
+                  'P6H', 'P6HC', 'C1H', 'SH'])
     return block
 
 
@@ -430,31 +435,37 @@ def gyrail_gdrv():
         block.mos(name, 1)
     block.mos('xmpi', 1, dummy='VIN')
     block.mos('xbld')
+    block.mos('xbhc')
+    block.mos('xhc')
+    block.resistor('xlr', 8)
     block.mos('xbln')
+    block.mos('xbhw')
+    block.mos('xbhs')
 
     # driver input diode MNI among its drivers, all 0.5 um fingers
     block.mos('xmni', 1, dummy='VSS')
-    block.mos('xmndl', 36)
+    block.mos('xmndl', 54)
     block.mos('xmnib', 7)
     block.mos('xmnds', 1)
     block.mos('xmni')
     block.mos('xmnds', 1)
     block.mos('xmnib', 8)
-    block.mos('xmndl', 36)
+    block.mos('xmndl', 54)
     block.mos('xmni', 1, dummy='VSS')
     block.mim('xcr', 1)
-    block.mim('xcc', 4)
+    block.mim('xcc', 3, 3)
     block.fold()
 
-    # cascode and switches
+    # cascodes and switches
     block.mos('xmndc')
+    block.mos('xmndsc')
     block.mos('xswl')
     block.mos('xswn')
     block.mos('xsws')
     block.mos('xswsl')
 
     # inverters and the slow gate
-    for name in ('xisp', 'xisn', 'xilp', 'xiln', 'xirs', 'xirp', 'xirn'):
+    for name in ('xisp', 'xisn', 'xilp', 'xiln', 'xihp', 'xihn', 'xirs', 'xirp', 'xirn'):
         block.mos(name)
 
     # gate loads, the CC switch to F and the plate hold, D's AC load
@@ -462,17 +473,17 @@ def gyrail_gdrv():
     block.mos('xmpdl')
     block.mos('xccs')
     block.mos('xhs')
-    block.mos('xhc')
     block.mos('xhk')
     block.resistor('xrgs', 20)
     block.resistor('xrgl')
     block.resistor('xccr')
-    block.resistor('xlr', 8)
     block.mim('xlc', 4)
 
-    block.tracks(['VSS', 'VIN', 'VCORE', 'D', 'NI', 'PG_S', 'PG_L', 'SEGL_H', 'SOFF_H', 'HI_H',
-                  'VBP', 'VBC', 'VBPB', 'VBNB', 'NB', 'SS', 'SOFFB', 'DL', 'SL', 'SEGLR', 'SEGLB',
-                  'SEGLS', 'CCB', 'CCR', 'F', 'VBN', 'HOLD', 'LR'])
+    # D and NI, the fast loop's slowest nodes, each between quiet tracks: beside
+    # each other their 14 fF of coupling cost 4 deg at 100 pF
+    block.tracks(['VSS', 'D', 'VIN', 'NI', 'VBN', 'PG_L', 'SEGL_H', 'PG_S', 'SOFF_H', 'VCORE', 'HI_H',
+                  'DL', 'SL', 'CCB', 'SEGLB', 'CCR', 'SEGLR', 'F', 'SEGLS', 'HOLD', 'VBP', 'LR',
+                  'VBPB', 'VBC', 'VBNB', 'NB', 'SS', 'SOFFB', 'DSC', 'BH', 'BC', 'HIB', 'VBPC'])
     return block
 
 

@@ -5,6 +5,8 @@ gyrail_gdrv large driver's slow-gate ramp
 vin vin 0 {vdd}
 ibp vbp 0 100n
 xbp vbp vbp vin vin sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+ibpc vbpc 0 100n
+xbpc vbpc vbpc vin vin sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 vbc vbc 0 1.2
 ibn vin vbn 100n
 xbn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -30,7 +32,7 @@ rsegl segls segl_h 1k
 cpgs pg_s 0 20f
 cpgl pg_l 0 300f
 
-xgdrv vin 0 vcore d f pg_s pg_l segl_h soff_h hi_h vbp vbc vbn vbpb vbnb gyrail_gdrv
+xgdrv vin 0 vcore d f pg_s pg_l segl_h soff_h hi_h vbp vbpc vbc vbn vbpb vbnb gyrail_gdrv
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ vcore1 c1 0 dc 1.2 ac 0
 idh d1 0 dc 0 ac 0
 vpgl vin pgl1 dc 1.3 ac 0
 vf1 f1 0 0.5
-xg1 vin 0 c1 d1 f1 pgs1 pgl1 vin vin vin vbp1 vbc1 vbn1 vbpb1 vbnb1 gyrail_gdrv
+xg1 vin 0 c1 d1 f1 pgs1 pgl1 vin vin vin vbp1 vbpc1 vbc1 vbn1 vbpb1 vbnb1 gyrail_gdrv
 
 * low range, PG_S held
 iref2 vin ib2 {ibias}
@@ -20,7 +20,7 @@ vcore2 c2 0 1.2
 idl d2 0 dc 0
 vpgs vin pgs2 dc 0.9 ac 0
 vf2 f2 0 0.55
-xg2 vin 0 c2 d2 f2 pgs2 pgl2 0 0 0 vbp2 vbc2 vbn2 vbpb2 vbnb2 gyrail_gdrv
+xg2 vin 0 c2 d2 f2 pgs2 pgl2 0 0 0 vbp2 vbpc2 vbc2 vbn2 vbpb2 vbnb2 gyrail_gdrv
 
 * hand-over state 1/0/0: high bias, small driver, PG_S held
 iref3 vin ib3 {ibias}
@@ -29,7 +29,7 @@ vcore3 c3 0 1.2
 idm d3 0 dc 0
 vpgm vin pgs3 dc 0.9
 vf3 f3 0 0.5
-xg3 vin 0 c3 d3 f3 pgs3 pgl3 0 0 vin vbp3 vbc3 vbn3 vbpb3 vbnb3 gyrail_gdrv
+xg3 vin 0 c3 d3 f3 pgs3 pgl3 0 0 vin vbp3 vbpc3 vbc3 vbn3 vbpb3 vbnb3 gyrail_gdrv
 
 * VBC with its loads: F and D moved together, as in a load step. The first set
 * finds F and D at a high-range I2 of 6 uA, the second is driven at those levels.
@@ -39,7 +39,7 @@ vcore4 c4 0 1.2
 if4 f4 0 6u
 vpgl4 vin pgl4 1.3
 xf4 c4 c4 c4 f4 d4 vbc4 vin 0 gyrail_fvf
-xg4 vin 0 c4 d4 f4 pgs4 pgl4 vin vin vin vbp4 vbc4 vbn4 vbpb4 vbnb4 gyrail_gdrv
+xg4 vin 0 c4 d4 f4 pgs4 pgl4 vin vin vin vbp4 vbpc4 vbc4 vbn4 vbpb4 vbnb4 gyrail_gdrv
 
 iref5 vin ib5 {ibias}
 xb5 vin 0 ib5 en vin vbn5 vbnc5 vbp5 vbpc5 vbna5 vbc5 vbnh5 vbnb5 vbpb5 gyrail_bias
@@ -48,7 +48,7 @@ vf5 f5 0 dc 0.35 ac 0
 vd5 d5 0 dc 2.5 ac 0
 vpgl5 vin pgl5 dc 1.3 ac 0
 xf5 c5 c5 c5 f5 d5 vbc5 vin 0 gyrail_fvf
-xg5 vin 0 c5 d5 f5 pgs5 pgl5 vin vin vin vbp5 vbc5 vbn5 vbpb5 vbnb5 gyrail_gdrv
+xg5 vin 0 c5 d5 f5 pgs5 pgl5 vin vin vin vbp5 vbpc5 vbc5 vbn5 vbpb5 vbnb5 gyrail_gdrv
 ivbc5 vbc5 0 0
 
 * MCG2 as a follower from an ideal VBC at the same current: F moves by 1/n of VBC
