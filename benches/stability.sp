@@ -48,8 +48,8 @@ set num_threads=1
 
 * Each AC analysis solves the operating point again. Where the direct iteration
 * fails (the low range with load at slow_cold), gmin and source stepping fail too
-* and cost more than the transient that follows, so this deck goes straight to a
-* 0.5 ms transient, which leaves the margins within 0.05 deg of the 1 ms one.
+* and cost more than the transient that follows, so this deck skips them and
+* falls back to a 0.5 ms transient in place of operating_point.inc's 1 ms one.
 optran 0 0 0 0.2u 0.5m 0
 
 * fast loop

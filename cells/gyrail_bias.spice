@@ -53,7 +53,7 @@ xp6h P6H VBP VIN VIN sg13_hv_pmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xp6hc P6HC VBPC P6H VIN sg13_hv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xs6 VBC HI_H P6HC VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcd1h VBC VBC C1H VSS sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcd2h C1H C1H SH VSS sg13_hv_nmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xcd2h C1H C1H SH VSS sg13_hv_nmos w=30u l=1u ng=3 as=5.1p ad=5.1p ps=21.36u pd=21.36u
 xs6d SH HI_H VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VBNH: the sink leg's own gate diode

@@ -33,9 +33,11 @@ xswn NB HI_H VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.6
 
 * Small-segment driver, twice the unit. Its switch has two legs: the small
 * driver stays on unless SOFF_H and SEGL_H are both high, so SEGS_OFF alone can
-* never leave both drivers off. Without the cascode, DIBL at 0.5 um raised the
-* driver's ratio from about 2.7 at 2.0 V to 6.4 at 3.3 V, which starved NI and D
-* and left the low range 23 deg at -40 C, 100 pF and no load.
+* never leave both drivers off. The cascode on VBC holds its drain, so its ratio
+* stays 2 over the battery range: at 0.5 um, DIBL alone takes it from about 2.7
+* at 2.0 V to 6.4 at 3.3 V, and the low range's crossover with it. The cascode
+* is twice the driver's width so that the driver keeps its drain voltage at
+* 2.0 V and 50 uA.
 xmnds DSC NI SS VSS sg13_hv_nmos w=1.0u l=0.5u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndsc PG_S VBC DSC VSS sg13_hv_nmos w=2.0u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xsws SS SOFFB VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u

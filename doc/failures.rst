@@ -486,6 +486,82 @@ SEGL_EN, which is the likely reason; it was not pursued further. The undershoot
 benches' windows are too short for 1% settling (VCORE is still 37 mV low 40 us
 after the high-range step), so settling has its own 400 us bench.
 
+The fast loop opened at the pass drain
+--------------------------------------
+
+The stability deck opened the fast loop only on the sense line at VSNS. CC's
+path from VCORE (into F, through the fold, the x3 mirror, NI, the large driver
+and the pass mirror) stayed closed inside that measurement. With 100 pF it has
+loop gain above 0 dB from about 2.5 to 37.6 MHz, so the two paths together cross
+over near 40 MHz: 38.0 deg at typical, high range, full load, and 27.2 deg at
+ss, 3.3 V, -40 C, where the VSNS break read about 124 deg. The deck now breaks
+the loop at the pass segments' drain (the top's VPASS port), which every fast
+path from VCORE back to the pass gate goes through. The corners pair -40 C with
+2.0 V and 85 C with 3.3 V only, so pm_fast_crossings and pm_slow_crossings now
+run the deck at both supply ends and both temperature ends with each corner's
+transistors and passives.
+
+Scratch runs of the stability deck on the extracted core of the cells before
+the fix, loop opened at the pass drain, high range, 100 pF: 53.6, 44.8, 36.4,
+32.3 and 37.4 deg at 0, 3, 10, 30 and 100% of full load at typical, 22 to 23 deg
+at mid load at ss, 3.3 V, -40 C, and 46 deg at 1 nF and no load. The extracted
+gate driver cost about 13 deg against its schematic. D is the most sensitive
+node (50 fF more cost 4.9 deg), and the 13.7 fF between the D and NI tracks cost
+about 4 deg. CC's rhigh series resistor rises by about a third at -40 C, which
+cost 8 deg at a tenth of full load at ss, 3.3 V, -40 C.
+
+Attempts that missed 45 deg at typical, 100 pF, or broke another row (scratch
+runs, extracted core):
+
+- CC and its series resistor retuned alone: 42 deg at best.
+- CC into the large driver's drain DL: 4 deg at no load.
+- A Miller capacitor from VCORE to PG_L, and a longer RG_L: both lower.
+- 10 kohm of source degeneration under MCG2: 11 deg more, but undershoot_high
+  157 and 218 mV and F out of headroom.
+- VBC held by a capacitor: 12 deg at 100 pF. VBC rides on F above a few MHz,
+  which lowers MCG2's high-frequency gain, and the 100 pF case needs that;
+  splitting VBC with coupling capacitors was worse too.
+- MCG1 wider: undershoot_high 13 mV lower, the margin 6 deg lower.
+
+What holds: CC at 38 pF into F through 1.4 kohm of rppd (flat over
+temperature); MPD_L at 1:20 with RG_L as 21.5 kohm of rppd, which keeps the gate
+pole above the crossover at a tenth of full load; the fold mirror at 0.4 um; a
+1 uA high-range bleed that the sink draws at F and a cascoded source returns
+into D, so MCG2 runs faster at no load (without it 4.7 nF at no load and 85 C
+read 37 to 43 deg; with it 65 deg or more); the gate driver's tracks reordered
+so that D and NI lie between quiet ones; and VBC four times stiffer in the high
+range. VBC on its two 100 nA diodes sagged about 60 mV in the full-load step,
+and the new compensation raised undershoot_high at fast_hot to 151.6 mV; VBC
+five times stiffer gave 115 mV, twenty times stiffer cost the 100 pF margin.
+
+Low range at -40 C and 3.3 V
+----------------------------
+
+The low range at no load and 100 pF read 20.2 deg at ss, 3.3 V, -40 C (opened at
+the pass drain; 26.8 deg at VSNS). The small driver MND_S works at 0.5 um in
+weak inversion, and DIBL raised its current ratio to MNI from about 2.7 at
+2.0 V to 6.4 at 3.3 V: the low range's crossover rose with it, and MPI ran at
+38 nA where it ran at 72 nA at 2.0 V, so D and NI were slower as well. An NMOS
+cascode on VBC over MND_S holds its drain, and the ratio stays near 2 over the
+battery range. The operating point at ss, 3.3 V, -40 C then failed until the
+cascode's source got a nodeset in harness.inc.
+
+The driver's size trades this margin against undershoot_low at fast_hot and
+2.0 V (limit 75 mV), where the same cascode takes headroom. Runs of the stability
+deck at ss, 3.3 V, -40 C, low range, no load, 100 pF, and of undershoot_low at
+ff, 2.0 V, 85 C, extracted core:
+
+====================================  ==========  ==================
+small driver, cascode                 margin      undershoot_low
+====================================  ==========  ==================
+1.5 um in 4 fingers, cascode 1 um     44.6 deg    52.0 mV
+1.25 um in 2 fingers, cascode 1 um    40.1 deg    60.0 mV
+1.0 um in 2 fingers, cascode 1 um     51.0 deg    74.4 mV
+1.0 um in 2 fingers, cascode 2 um     51.0 deg    70.3 mV
+====================================  ==========  ==================
+
+The last is built.
+
 Tool faults met
 ---------------
 

@@ -407,7 +407,7 @@ def gyrail_bias():
     for name in ('xnad', 'xnhd', 'xnbd', 'xn9'):
         block.mos(name)
     block.mos('xnad', dummy='VSS')
-    for name in ('xs5', 'xncd', 'xcd1', 'xcd2', 'xcd1h', 'xcd2h', 'xs6d'):
+    for name in ('xs5', 'xncd', 'xcd1', 'xcd2', 'xcd1h', 'xcd2h', 'xs6d', 'xs6'):
         block.mos(name)
 
     block.fold()
@@ -417,7 +417,7 @@ def gyrail_bias():
     for name in ('xp3', 'xp4', 'xp5', 'xpd', 'xp6', 'xp7', 'xp8'):
         block.mos(name)
     block.mos('xpd', dummy='VIN')
-    for name in ('xp4c', 'xp5c', 'xp6c', 'xs8', 'xpcd', 'xpbd', 'xp6h', 'xp6hc', 'xs6'):
+    for name in ('xp4c', 'xp5c', 'xp6c', 'xs8', 'xpcd', 'xpbd', 'xp6h', 'xp6hc'):
         block.mos(name)
 
     block.tracks(['VSS', 'VIN', 'EN_H', 'ENB', 'HI_H', 'HIB', 'IBIAS', 'VBN', 'VBP', 'VBPC', 'VBNC',
@@ -453,7 +453,8 @@ def gyrail_gdrv():
     block.mos('xmndl', 54)
     block.mos('xmni', 1, dummy='VSS')
     block.mim('xcr', 1)
-    block.mim('xcc', 3, 3)
+    # CC in six tall units: the kit allows 5625 um2 in one MIM device
+    block.mim('xcc', 6, 3)
     block.fold()
 
     # cascodes and switches

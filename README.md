@@ -33,24 +33,32 @@ The fast loop holds VCORE one source-gate voltage of MCG1 above VAMP. When VCORE
 dips, MCG1 carries less of the fixed sink current IF, so more of it (I2) flows
 through the fold cascode MCG2. The PMOS mirror MPI/MPM hands 3·I2 to the NMOS
 diode MNI, and the common-source driver of the segment in use pulls its pass gate
-down. The gate load is a diode that the pass segment mirrors 1:N, with an rhigh
+down. The gate load is a diode that the pass segment mirrors 1:N, with a
 resistor RG across it that sets the gate pole at no load. The slow loop is a
 folded-cascode amplifier that moves VAMP until the divided VCORE equals the
 0.6 V reference, so DC accuracy does not depend on the fast loop's gain.
 
-A 6.3 pF MIM capacitor CC from VCORE closes a local loop through D, NI, the gate
-and the pass. With 100 pF on VCORE it sets the crossover near 3 MHz, below the
-fold, mirror and gate poles, and with 1 nF or more the output pole takes over.
-CC's plate never sits on D, which is one VSG below VIN and follows every supply
-slope: while the large driver is enabled the plate goes to F, the source of the
-common-gate MCG2, through an NMOS switch and about 6.5 kohm of rhigh, and
-otherwise to HOLD, the source of a 100 nA common-gate copy of MCG2 whose drain is
-D. Either way CC's current reaches D through a common gate, and a battery step
-moves no charge through CC. D has an AC load of its own to VIN, 235 kohm and
-6.3 pF. MND_L has an NMOS cascode on VBC so that its gate-drain capacitance
-stays off NI. In the low range a 200 nA bleed runs MCG2 faster at no load: the
-sink draws it at F, 275 nA comes back in at D less the hold's 100 nA, and 75 nA
-leaves NI, so the driver still sees 3·I2.
+While the large driver is enabled, a 38 pF MIM capacitor CC runs from VCORE to
+F, the source of the common-gate MCG2, through an NMOS switch and 1.4 kohm of
+rppd. Above a few MHz it drives F from VCORE, so F's own pole leaves the fast
+loop, and its current reaches the pass gate through the same fold, mirror, NI
+and driver as MCG1's: the two paths sum at the pass, and the fast loop is
+measured where they meet, at the pass segments' drain. The large segment's gate
+load is a diode that the pass mirrors 1:20 with 21.5 kohm of rppd across it,
+so the gate pole stays above the crossover at a tenth of full load and does
+not move with temperature as rhigh would. In the low range CC's plate goes to HOLD, the source
+of a 100 nA common-gate copy of MCG2 whose drain is D. Either way CC's current
+reaches D through a common gate, and a battery step moves no charge through CC:
+the plate never sits on D, which is one VSG below VIN and follows every supply
+slope. D has an AC load of its own to VIN, 235 kohm and 6.3 pF. Both drivers
+have an NMOS cascode on VBC: MND_L's keeps its gate-drain capacitance off NI,
+and MND_S's holds the small driver's ratio over the battery range, which DIBL
+would otherwise raise threefold at 3.3 V. VBC gains three switched units in the
+high range, so that it sags less in a full-load step. Each range runs MCG2
+faster at no load with a bleed that the sink draws at F and the gate driver
+returns into D: 200 nA in the low range (275 nA in at D less the hold's 100 nA,
+and 75 nA out of NI, so the driver still sees 3·I2) and 1 uA through a
+cascode in the high range.
 
 The slow loop's amplifier is a folded cascode into 21.6 pF. Its tail (60 nA)
 and folding sinks grow about ten times, and its load mirror five times, while
@@ -72,12 +80,12 @@ The two ranges differ in bias and segment:
 | | low range | high range |
 |---|---|---|
 | loads | up to 50 uA | up to 3 mA |
-| FVF sink IF | 1 uA plus the 200 nA bleed | 16 uA |
+| FVF sink IF | 1 uA plus the 200 nA bleed | 16 uA plus the 1 uA bleed |
 | MCG1, MSINK and MNI | unit | unit + 15-unit bank |
-| pass segment | MPS, 10/0.5 um, N = 20 | MPLG, 216/0.4 um, N = 40 |
-| driver | MND_S, twice the MNI unit | MND_L, 4.5 times the 16-unit MNI, cascoded |
-| RG | 1.4 Mohm | 20 kohm |
-| CC's plate | on the 100 nA hold | on F through 6.5 kohm |
+| pass segment | MPS, 10/0.5 um, N = 20 | MPLG, 216/0.4 um, N = 20 |
+| driver | MND_S, twice the MNI unit, cascoded | MND_L, 6.75 times the 16-unit MNI, cascoded |
+| RG | 1.4 Mohm of rhigh | 21.5 kohm of rppd |
+| CC's plate | on the 100 nA hold | on F through 1.4 kohm |
 | amplifier tail | 60 nA | 0.6 uA (with SEGL_H) |
 
 The bank and the sink leg switch together, so MCG1's current density and VSG
@@ -103,6 +111,7 @@ more. The waits are 200, 100 and 200 cycles of CLK (1 to 20 MHz).
 | EN | input | VIN | enable |
 | BIAS_HI, SEGL_EN, SEGS_OFF | input | VCORE | range controls, from the sequencer |
 | VFBE, VFBD | | | the amplifier's input and the divider's output, joined at the macro's edge; the stability bench breaks the slow loop between them |
+| VPASS | | | the pass segments' drain, joined to VCORE at the macro's edge; the stability bench breaks the fast loop between them |
 
 The macro adds the sequencer (rtl/gyrail_seq.sv, on VCORE) and exposes its
 pins in place of the three range controls:
