@@ -43,14 +43,18 @@ xcl VCORE 0 cap_cmim w={sqrt(cload/1.5e-15)*1u} l={sqrt(cload/1.5e-15)*1u}
 
 .option reltol=1e-4
 .include benches/operating_point.inc
+.csparam lowload={loadfrac > 0 ? (hirange + handover > 0.5 ? 0 : 1) : 0}
 .control
 set num_threads=1
 
-* Each AC analysis solves the operating point again. Where the direct iteration
-* fails (the low range with load at slow_cold), gmin and source stepping fail too
-* and cost more than the transient that follows, so this deck skips them and
-* falls back to a 0.5 ms transient in place of operating_point.inc's 1 ms one.
-optran 0 0 0 0.2u 0.5m 0
+* Each AC analysis solves the operating point again. In the low range with load,
+* gmin and source stepping fail at slow_cold and cost more than the transient
+* that follows, so those cases skip them and fall back to a 0.5 ms transient in
+* place of operating_point.inc's 1 ms one. Every other case keeps
+* operating_point.inc's order, whose gmin stepping is faster than a transient.
+if lowload > 0.5
+  optran 0 0 0 0.2u 0.5m 0
+end
 
 * fast loop
 alter @vinjf[acmag] = 1

@@ -77,10 +77,12 @@ xrgl VIN PG_L VSS rppd w=0.5u l=42u
 * the 1 nF crossover. The plate never sits on D, which is one VSG below VIN and
 * would take CC dVIN/dt on every supply slope.
 xcc VCORE CCB cap_cmim w=160u l=160u
-* 1.4 kohm of rppd in series, flat over temperature: rhigh's third more at -40 C
-* cost 8 deg at 100 pF and a tenth of full load
+* 2.7 kohm of rppd in series, flat over temperature (rhigh's third more at -40 C
+* cost 8 deg at 100 pF and a tenth of full load). Against 1.4 kohm it gains 4 deg
+* at 1 nF and no load, in the high range and in hand-over state 1/1/0, and costs
+* 3 deg at 100 pF and a tenth of full load (slow_cold).
 xccs CCB SEGL_H CCR VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=12u pd=12u
-xccr CCR F VSS rppd w=0.5u l=2.5u
+xccr CCR F VSS rppd w=0.5u l=5u
 
 * Plate hold while the large driver is off: a common-gate copy of MCG2 at
 * 100 nA, so that HOLD sits near F and the SEGL_H edge kicks little. VBN sets its

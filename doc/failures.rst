@@ -523,7 +523,7 @@ runs, extracted core):
   splitting VBC with coupling capacitors was worse too.
 - MCG1 wider: undershoot_high 13 mV lower, the margin 6 deg lower.
 
-What holds: CC at 38 pF into F through 1.4 kohm of rppd (flat over
+What holds: CC at 38 pF into F through 2.7 kohm of rppd (flat over
 temperature); MPD_L at 1:20 with RG_L as 21.5 kohm of rppd, which keeps the gate
 pole above the crossover at a tenth of full load; the fold mirror at 0.4 um; a
 1 uA high-range bleed that the sink draws at F and a cascoded source returns
