@@ -22,6 +22,8 @@ BLOCKS = ("fvf", "sink", "gdrv", "pass", "ea")
 VCORE_HELD = 1.2
 VAMP_HELD = 0.45
 F_HELD = 0.35
+# VBC's diodes and current sources in the high range, in bias units (gyrail_bias)
+VBC_UNITS_HIGH = 4
 I2_AC = 6e-6
 
 
@@ -318,7 +320,8 @@ def derive(folder, vdd, ibias):
     p["GAIN_S_HIGH"] = slope(hand[:, 0], hand[:, 1], 1e-6, 3e-6)
 
     # mirror diode MPI
-    p["ISD"], p["VTD"], p["NUTD"] = fit_ekv(vdd - high[:, 2], high[:, 0], 50e-9, 20e-6)
+    p["BLEED_HIGH_D"], (p["ISD"], p["VTD"], p["NUTD"]) = mirror_diode(read_echoes(out("gdrv.log")),
+                                                                     vdd - high[:, 2], high[:, 0])
 
     # D, NI and CC
     _, (v_d0, h0, _) = read_complex(out("drive_ac_low.dat"), 3)
@@ -404,11 +407,26 @@ def derive(folder, vdd, ibias):
     return p
 
 
+def mirror_diode(drive, vsg, i_out):
+    """The high-range bleed into D and MPI's EKV fit from the current out of D.
+
+    drive holds the gate driver deck's echoes, where bleed_high_d is the current
+    that the gate driver itself puts into D with MPI off; MPI carries the current
+    drawn out of D less that.
+    """
+    if "bleed_high_d" not in drive:
+        raise ModelError("gdrv.log has no bleed_high_d")
+    bleed = drive["bleed_high_d"]
+    if not 0 <= bleed < 5e-6:
+        raise ModelError(f"the high-range bleed into D is {bleed:g} A")
+    return bleed, fit_ekv(vsg, np.asarray(i_out, dtype=float) - bleed, 50e-9, 20e-6)
+
+
 def fold_loads(folder, g_d_low, ibias=1e-7, pulled=2e-9):
     """D's RC load to VIN, VBC's sag with F and D and with PG_L, and MCG2's slope factor.
 
     g_d_low is D's conductance at 1 kHz, where the RC load carries nothing, and
-    ibias the current in VBC's diodes.
+    ibias the bias unit, of which VBC's diodes carry VBC_UNITS_HIGH in the high range.
     """
     p = {}
     out = lambda name: os.path.join(folder, name)
@@ -430,7 +448,8 @@ def fold_loads(folder, g_d_low, ibias=1e-7, pulled=2e-9):
     drop = drive["held_vbc"] - drive["pulled_vbc"]
     if drop <= 0:
         raise ModelError(f"VBC rose by {-drop:g} V as current was drawn from it")
-    p["V_BC"] = ibias * drop / pulled
+    # in the high range, where this is measured, VBC's diodes carry four units
+    p["V_BC"] = VBC_UNITS_HIGH * ibias * drop / pulled
     _, (v_follow,) = read_complex(out("follower_ac.dat"), 1)
     if v_follow.real <= 0:
         raise ModelError(f"MCG2's follower gain {v_follow} is not positive")

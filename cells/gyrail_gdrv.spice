@@ -73,16 +73,18 @@ xrgl VIN PG_L VSS rppd w=0.5u l=42u
 * CC, 38 pF from VCORE to F, MCG2's source, while the large driver is enabled.
 * Above a few MHz it drives F from VCORE, so F's own pole leaves the fast loop.
 * It also loads F, which at light load, where MCG2 carries only 1 to 2 uA against
-* MCG1's 15, costs phase between gm2/CC and gm1/CC; at 38 pF that band lies below
-* the 1 nF crossover. The plate never sits on D, which is one VSG below VIN and
+* MCG1's 15, costs phase between gm2/CC and gm1/CC, the band in which 1 nF
+* crosses over at no load; the series resistor below sets where CC stops
+* loading F. The plate never sits on D, which is one VSG below VIN and
 * would take CC dVIN/dt on every supply slope.
 xcc VCORE CCB cap_cmim w=160u l=160u
-* 2.7 kohm of rppd in series, flat over temperature (rhigh's third more at -40 C
-* cost 8 deg at 100 pF and a tenth of full load). Against 1.4 kohm it gains 4 deg
-* at 1 nF and no load, in the high range and in hand-over state 1/1/0, and costs
-* 3 deg at 100 pF and a tenth of full load (slow_cold).
+* 1.9 kohm of rppd in series, flat over temperature (rhigh's third more at -40 C
+* cost 8 deg at 100 pF and a tenth of full load). More resistance helps 1 nF at
+* no load and costs 100 pF at mid load: 1.4, 1.9 and 2.7 kohm gave 44.5, 46.1
+* and 48.3 deg in hand-over state 1/1/0 at 1 nF and slow_cold, and 48.1, 46.8
+* and 44.9 deg at 100 pF and 30% load at fast_hot.
 xccs CCB SEGL_H CCR VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=12u pd=12u
-xccr CCR F VSS rppd w=0.5u l=5u
+xccr CCR F VSS rppd w=0.5u l=3.5u
 
 * Plate hold while the large driver is off: a common-gate copy of MCG2 at
 * 100 nA, so that HOLD sits near F and the SEGL_H edge kicks little. VBN sets its

@@ -185,8 +185,12 @@ Worst phase margins, extracted core (CI):
      - 54.3 deg (low range, no load, fast_hot)
      - 76.5 deg (low range, full load, slow_cold)
 
-The worst cases run over both ranges, 0, 3, 10, 30 and 100% of full load, and
-the sequencer's hand-over states, at every corner. With 100 pF a transient at
+The fast loop is opened at the pass device's drain, which every fast path from
+VCORE back to the pass gate goes through, and the slow loop between VFBE and
+VFBD. The worst cases run over both ranges, 0, 3, 10, 30 and 100% of full load,
+and the sequencer's hand-over states, at every corner, and over both ranges at
+0 and full load with 100 pF and 4.7 nF at both supply ends and both temperature
+ends with each corner's transistors and passives. With 100 pF a transient at
 rest and after a tenth-of-full-load step leaves at most 0.044 mV peak to peak
 late in its window, so nothing rings on.
 

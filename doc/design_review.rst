@@ -404,8 +404,7 @@ from their schematics.
        0.25 V (extracted, fast_hot).
      - blocks the window during supply steps in the high range
      - While SEGL_H is high CC's plate goes to F through a 10 um NMOS switch
-       and 2.2 um of rhigh (about 6.5 kohm; 10 kohm left the extracted core
-       32.7 deg at slow_cold, 100 pF and 300 uA, doc/failures.rst).
+       and 1.9 kohm of rppd (doc/failures.rst).
      - ``line_transient`` high range: 1.1545 to 1.2307 V (CI, fast_hot worst).
        The 1.3 V step in 1 us is the ``supply_step`` bench, run by ``make
        supply-steps`` (doc/supply_steps.rst): inside the window at every corner

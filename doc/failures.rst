@@ -523,7 +523,7 @@ runs, extracted core):
   splitting VBC with coupling capacitors was worse too.
 - MCG1 wider: undershoot_high 13 mV lower, the margin 6 deg lower.
 
-What holds: CC at 38 pF into F through 2.7 kohm of rppd (flat over
+What holds: CC at 38 pF into F through 1.9 kohm of rppd (flat over
 temperature); MPD_L at 1:20 with RG_L as 21.5 kohm of rppd, which keeps the gate
 pole above the crossover at a tenth of full load; the fold mirror at 0.4 um; a
 1 uA high-range bleed that the sink draws at F and a cascoded source returns
@@ -533,6 +533,30 @@ so that D and NI lie between quiet ones; and VBC four times stiffer in the high
 range. VBC on its two 100 nA diodes sagged about 60 mV in the full-load step,
 and the new compensation raised undershoot_high at fast_hot to 151.6 mV; VBC
 five times stiffer gave 115 mV, twenty times stiffer cost the 100 pF margin.
+
+With CC's series resistor at 1.4 kohm, the sweep of the stability deck at
+slow_cold found 44.5 deg at 1 nF and no load in hand-over state 1/1/0 and 46.6
+deg in the high range. There the phase dips between MCG2's gm over CC and
+MCG1's, and the 1 nF crossover (about 1 MHz) falls inside that band. Scratch
+runs of those cases on the extracted core: a 1.5 and a 2 uA bleed gave 43.5 and
+42.7 deg, CC at 32 pF 42.5 deg and at 45 pF 46.4 deg, the resistor at 0.7 kohm
+42.2 deg, at 1.9 kohm 46.1 and 48.2 deg, and at 2.7 kohm 48.3 and 50.3 deg. The
+larger resistor costs the 100 pF cases at mid load: at fast_hot and 30% of full
+load 48.1, 46.8 and 44.9 deg at 1.4, 1.9 and 2.7 kohm (44.9 deg was seen first,
+in the sweep at typical and fast_hot with 2.7 kohm). The resistor is 1.9 kohm.
+
+The stability deck's operating points
+-------------------------------------
+
+With the new cells the direct iteration fails in every case of the stability
+deck, at every corner, and each of its four AC analyses finds its operating
+point again. operating_point.inc's dynamic gmin stepping finds it in about 40 s
+where a 0.5 ms transient takes about 80 s (slow_cold, high range, full load,
+scratch runs), but in the low range with load at slow_cold gmin stepping fails
+and left every node at NaN, so that the transient that followed failed too
+(350 s). The deck now skips gmin and source stepping only in the low range with
+load. Nodesets on every node from a solved operating point, or gmin at 1 pS,
+did not make the direct iteration converge.
 
 Low range at -40 C and 3.3 V
 ----------------------------

@@ -103,7 +103,7 @@ module gyrail_model (
     real i_lr, v_lr;          // D's RC load to VIN: current into D, voltage on its capacitor
     real dvgs, df, g_cc, dpg_l, restore_bc;
     real i_fold_target, i_d_target, i_ni_target;
-    real i_sink, bleed, gain_s, gain_l, gm_ea, islew_src, islew_snk, rout_ea;
+    real i_sink, bleed, bleed_h, gain_s, gain_l, gm_ea, islew_src, islew_snk, rout_ea;
     real x_ea, i_ea, e_ea, c_out, dt;
 
     initial begin
@@ -147,6 +147,7 @@ module gyrail_model (
         // bias currents scale with IBIAS
         i_sink       = (en ? ibias / IBIAS_FIT : 0.0) * ((1.0 - h) * IF_LOW + h * IF_HIGH);
         bleed     = (en ? ibias / IBIAS_FIT : 0.0) * (1.0 - h) * BLEED;
+        bleed_h   = (en ? ibias / IBIAS_FIT : 0.0) * h * BLEED_HIGH_D;
         gain_s    = (1.0 - h) * GAIN_S_LOW + h * GAIN_S_HIGH;
         gain_l    = h * GAIN_L_HIGH;
         // the amplifier's tail and folding scale with the large driver's enable
@@ -189,8 +190,9 @@ module gyrail_model (
             v_rcc = 0.0;
         i_fold = ekv(vgs_fold, IS2, VT2, NUT2);
 
-        // mirror diode D, with its RC load to VIN feeding some of I2
-        i_d_target = i_fold - BLEED_D_SHARE * bleed - i_lr;
+        // mirror diode D, with its RC load to VIN feeding some of I2, and the
+        // high-range bleed's return into D
+        i_d_target = i_fold - BLEED_D_SHARE * bleed - bleed_h - i_lr;
         if (i_d_target < 0.0)
             i_d_target = 0.0;
         vsg_d = node_step(vsg_d, i_d_target, ISD, VTD, NUTD, 1.0, 0.0, C_D, dt);

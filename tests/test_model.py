@@ -75,6 +75,29 @@ class SmallSignal(unittest.TestCase):
             model.headroom_vdsat(1.2, 0.2, 1.8, 0.0)
 
 
+class MirrorDiode(unittest.TestCase):
+    V = np.linspace(0.3, 1.2, 181)
+
+    def test_the_bleed_comes_off_before_the_fit(self):
+        out = model.ekv_current(self.V, 4.5e-7, 0.6, 0.027) + 1e-6
+        bleed, (i_s, vt, nut) = model.mirror_diode({"bleed_high_d": 1e-6}, self.V, out)
+        self.assertEqual(bleed, 1e-6)
+        self.assertAlmostEqual(i_s / 4.5e-7, 1.0, places=2)
+        self.assertAlmostEqual(vt, 0.6, places=2)
+
+    def test_a_bleed_left_in_fails_the_fit(self):
+        out = model.ekv_current(self.V, 4.5e-7, 0.6, 0.027) + 1e-6
+        with self.assertRaises(model.ModelError):
+            model.mirror_diode({"bleed_high_d": 0.0}, self.V, out)
+
+    def test_missing_or_negative_bleed_fails(self):
+        out = model.ekv_current(self.V, 4.5e-7, 0.6, 0.027)
+        with self.assertRaises(model.ModelError):
+            model.mirror_diode({}, self.V, out)
+        with self.assertRaises(model.ModelError):
+            model.mirror_diode({"bleed_high_d": -1e-7}, self.V, out)
+
+
 class FoldLoads(unittest.TestCase):
     OMEGA = 2 * math.pi * 1e6
 
@@ -145,8 +168,9 @@ class FoldLoads(unittest.TestCase):
         self.assertAlmostEqual(p["TAU_BC"] / 130e-9, 1.0, places=6)
         self.assertAlmostEqual(p["N_FOLD"], 1.25, places=9)
         self.assertAlmostEqual(p["K_PG"], 0.15 * 0.47, places=6)
-        # 2 nA more out of VBC drops it 1.7 mV: 85 mV at 100 nA
-        self.assertAlmostEqual(p["V_BC"], 0.085, places=6)
+        # 2 nA more out of VBC drops it 1.7 mV; its diodes carry four 100 nA
+        # units in the high range: 340 mV
+        self.assertAlmostEqual(p["V_BC"], 0.34, places=6)
 
     def test_vbc_that_rises_when_pulled_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -51,6 +51,16 @@ xf5 c5 c5 c5 f5 d5 vbc5 vin 0 gyrail_fvf
 xg5 vin 0 c5 d5 f5 pgs5 pgl5 vin vin vin vbp5 vbpc5 vbc5 vbn5 vbpb5 vbnb5 gyrail_gdrv
 ivbc5 vbc5 0 0
 
+* high range, D held 0.2 V below VIN, where MPI is off: the current that the
+* gate driver itself puts into D (the high-range bleed less the plate hold's)
+iref7 vin ib7 {ibias}
+xb7 vin 0 ib7 en vin vbn7 vbnc7 vbp7 vbpc7 vbna7 vbc7 vbnh7 vbnb7 vbpb7 gyrail_bias
+vcore7 c7 0 1.2
+vd7 d7 0 {vdd-0.2}
+vpgl7 vin pgl7 1.3
+vf7 f7 0 0.5
+xg7 vin 0 c7 d7 f7 pgs7 pgl7 vin vin vin vbp7 vbpc7 vbc7 vbn7 vbpb7 vbnb7 gyrail_gdrv
+
 * MCG2 as a follower from an ideal VBC at the same current: F moves by 1/n of VBC
 vbc6 vbc6 0 dc 1.0 ac 0
 vd6 d6 0 2.5
@@ -61,6 +71,9 @@ xf6 c4 c4 c4 f6 d6 vbc6 vin 0 gyrail_fvf
 .control
 set num_threads=1
 set wr_singlescale
+
+op
+echo "bleed_high_d = $&i(vd7)"
 
 * driver current and D's voltage against the current out of D
 dc idh 0 20u 0.1u

@@ -39,7 +39,7 @@ folded-cascode amplifier that moves VAMP until the divided VCORE equals the
 0.6 V reference, so DC accuracy does not depend on the fast loop's gain.
 
 While the large driver is enabled, a 38 pF MIM capacitor CC runs from VCORE to
-F, the source of the common-gate MCG2, through an NMOS switch and 2.7 kohm of
+F, the source of the common-gate MCG2, through an NMOS switch and 1.9 kohm of
 rppd. Above a few MHz it drives F from VCORE, so F's own pole leaves the fast
 loop, and its current reaches the pass gate through the same fold, mirror, NI
 and driver as MCG1's: the two paths sum at the pass, and the fast loop is
@@ -85,7 +85,7 @@ The two ranges differ in bias and segment:
 | pass segment | MPS, 10/0.5 um, N = 20 | MPLG, 216/0.4 um, N = 20 |
 | driver | MND_S, twice the MNI unit, cascoded | MND_L, 6.75 times the 16-unit MNI, cascoded |
 | RG | 1.4 Mohm of rhigh | 21.5 kohm of rppd |
-| CC's plate | on the 100 nA hold | on F through 2.7 kohm |
+| CC's plate | on the 100 nA hold | on F through 1.9 kohm |
 | amplifier tail | 60 nA | 0.6 uA (with SEGL_H) |
 
 The bank and the sink leg switch together, so MCG1's current density and VSG
