@@ -38,6 +38,9 @@ module gyrail_model (
     parameter real BLEED_D_SHARE  = 0.875;
     parameter real BLEED_NI_SHARE = 0.125;
 
+    // the plate hold's W/L over MCG2's (1/2 um against 16/1 um)
+    parameter real HOLD_RATIO = 1.0 / 32.0;
+
     // range and enable timing
     parameter real TAU_BIAS     = 300e-9;   // high-range legs turn on over about 1 us
     parameter real SEGL_RAMP    = 1e-6;     // large driver's slow gate
@@ -55,6 +58,11 @@ module gyrail_model (
         x = (v - vt) / (2.0 * nut);
         q = (x > 30.0) ? x : $ln(1.0 + $exp(x));
         return is * q * q;
+    endfunction
+
+    // the gate-source voltage at which ekv() gives i
+    function automatic real ekv_vgs(input real i, input real is, input real vt, input real nut);
+        return vt + 2.0 * nut * $ln($exp($sqrt(i / is)) - 1.0);
     endfunction
 
     function automatic real ekv_gm(input real i, input real is, input real nut);
@@ -99,6 +107,7 @@ module gyrail_model (
     real i_pass, i_drv_s, i_drv_l;
     real dvcore, i_cc;        // CC's current into F through its series path
     real v_rcc;               // drop across that path, towards F
+    real v_hold, i_hold;      // the plate hold's source below its rest, and its current out of D
     real dvbc;                // VBC's sag below its bias
     real i_lr, v_lr;          // D's RC load to VIN: current into D, voltage on its capacitor
     real dvgs, df, g_cc, dpg_l, restore_bc;
@@ -125,6 +134,8 @@ module gyrail_model (
         dvcore = 0.0;
         i_cc = 0.0;
         v_rcc = 0.0;
+        v_hold = 0.0;
+        i_hold = 0.0;
         dvbc = 0.0;
         dpg_l = 0.0;
         i_lr = 0.0;
@@ -188,11 +199,22 @@ module gyrail_model (
             v_rcc = v_rcc + dvcore * dt - df - v_rcc * dt / (R_CC * CC);
         else
             v_rcc = 0.0;
+        // Otherwise CC's plate sits on HOLD, the source of a common-gate copy of
+        // MCG2 whose drain is D and whose sink is one bias unit: a fall of VCORE
+        // pulls HOLD down through CC, and the copy draws more out of D until CC
+        // has discharged.
+        if (segl_en || !en) begin
+            v_hold = 0.0;
+            i_hold = 0.0;
+        end else begin
+            i_hold = ekv(ekv_vgs(ibias, IS2 * HOLD_RATIO, VT2, NUT2) + v_hold, IS2 * HOLD_RATIO, VT2, NUT2);
+            v_hold = v_hold - dvcore * dt + (ibias - i_hold) * dt / CC;
+        end
         i_fold = ekv(vgs_fold, IS2, VT2, NUT2);
 
         // mirror diode D, with its RC load to VIN feeding some of I2, and the
         // high-range bleed's return into D
-        i_d_target = i_fold - BLEED_D_SHARE * bleed - bleed_h - i_lr;
+        i_d_target = i_fold - BLEED_D_SHARE * bleed - bleed_h - i_lr + (i_hold - (segl_en || !en ? 0.0 : ibias));
         if (i_d_target < 0.0)
             i_d_target = 0.0;
         vsg_d = node_step(vsg_d, i_d_target, ISD, VTD, NUTD, 1.0, 0.0, C_D, dt);
