@@ -8,9 +8,13 @@ the core asks.
 
 Each figure names the run that made it and its view:
 
-- **CI** is ``signoff run signoff/gyrail.toml`` in the CI run that the README
-  names (commit d1f030e, 2026-12-25).
-- **DS** is ``make datasheet`` at commit 68efbdf (the same cells), the benches
+- **SIM** is ``signoff sim signoff/gyrail.toml BENCH`` on the cells of commit
+  0773af3, one bench at a time, as the README's results list them. No complete
+  CI run of these cells exists: ``.ci/run`` stops in its unit tests (the README
+  says why).
+- **old CI** is the CI run of commit d1f030e (2026-12-25), on earlier cells; a
+  figure is marked so only where these cells have not been run for it.
+- **DS** is ``make datasheet`` at commit 0773af3 (the same cells), the benches
   that no row reads, at typical only.
 - **extracted core** simulates the extracted netlists of the five drawn blocks
   (amplifier, FVF, sink, gate driver, bias) with the schematic pass segments,
@@ -39,68 +43,68 @@ All figures are from the extracted core, with 1 nF on VCORE.
      - 0 to 3 mA
      -
    * - quiescent current at no load, typical (100 nA reference included)
-     - 3.81 uA
-     - 57.2 uA
-     - CI
+     - 3.95 uA
+     - 58.6 uA
+     - SIM
    * - settled VCORE, every corner, both supply ends, 0 and full load
      - 1.1999 to 1.2004 V
      - 1.1999 to 1.2004 V
-     - CI
+     - old CI
    * - settled VCORE over 30 mismatch samples, typical, both supply ends
      - 1.191 to 1.210 V
      - 1.191 to 1.210 V
-     - CI
+     - old CI
    * - load regulation, 0 to full load, typical
-     - 1 uV (0.02 mV/mA)
-     - 21 uV (0.007 mV/mA)
+     - 1.4 uV (0.03 mV/mA)
+     - 23 uV (0.008 mV/mA)
      - DS
    * - line regulation, 2.0 to 3.3 V, typical
      - 0.04 mV/V
      - 0.12 mV/V
      - DS
    * - undershoot, typical / worst corner
-     - 43.6 / 69.9 mV (1 to 50 uA in 1 us; worst fast_hot at 2.0 V)
-     - 90.3 / 121.5 mV (0.1 to 3 mA in 100 ns; worst fast_hot)
-     - CI
+     - 48.5 / 70.3 mV (1 to 50 uA in 1 us; worst fast_hot at 2.0 V)
+     - 91.6 / 109.1 mV (0.1 to 3 mA in 100 ns; worst fast_hot)
+     - SIM
    * - settling to within 1% after that step, typical
-     - 65 us
-     - 12 us
+     - 94 us
+     - 13 us
      - DS
    * - line transient, VIN 2.0 to 3.3 V and back in 10 us at no, half and
        full load, and 300 mV dips in 1 us from 3.3 and 2.3 V, every corner
      - inside 1.14 to 1.26 V (line rows in the README's table)
      - inside 1.14 to 1.26 V (line rows in the README's table)
-     - CI
+     - SIM
    * - supply rejection at 1, 10 and 100 kHz, full load, typical
-     - 42.4, 32.9, 32.1 dB
-     - 62.0, 40.9, 27.9 dB
+     - 44.3, 36.2, 33.8 dB
+     - 60.1, 39.1, 26.9 dB
      - DS
    * - output noise, 10 Hz to 100 kHz, half load, typical
-     - 100 uV rms
-     - 117 uV rms
+     - 102 uV rms
+     - 119 uV rms
      - DS
    * - output noise density at 1 kHz and 10 kHz
-     - 823 and 429 nV/sqrt(Hz)
-     - 471 and 451 nV/sqrt(Hz)
+     - 869 and 453 nV/sqrt(Hz)
+     - 471 and 453 nV/sqrt(Hz)
      - DS
 
 The settling time after a step is set by the slow loop. The fast loop catches
 the step within about 1 us and leaves VCORE some tens of mV low, and the
 amplifier then moves VAMP back at its own bandwidth. In the high range the
 amplifier's tail and folding are boosted with the large driver, so its slow
-loop crosses over near 22 kHz and VCORE is within 5.5 mV of its level 20 us
-after the high-range step at every corner (CI, undershoot_recovery).
+loop crosses over near 22 kHz and VCORE is within 4.2 mV of its level 20 us
+after the high-range step at every corner (SIM, undershoot_recovery).
 
 A battery step moves no charge through CC: its plate sits on F, behind the
 common-gate MCG2, in the high range, and on a 100 nA common-gate hold in the
 low range, never on D, which follows VIN. Both ranges hold VCORE inside the
 window through 10 us swings of the whole battery range and 1 us dips of 300 mV
-at every corner (CI). Steps ten times as fast are the ``make supply-steps``
-target (doc/supply_steps.rst).
+at every corner (SIM). Steps ten times as fast are the ``make supply-steps``
+target (doc/supply_steps.rst), which has not been run on these cells.
 
 Noise comes from ``.noise`` only, because ngspice's devices are silent in a
-transient. The rhigh resistors do make noise in these runs: 25 uV rms of the
-low range's total and 62 uV rms of the high range's, and the divider gives 333
+transient. The rhigh resistors do make noise in these runs: 24 uV rms of the
+low range's total and 63 uV rms of the high range's, and the divider gives 335
 and 349 nV/sqrt(Hz) at 1 kHz, which agrees with 4kT times its resistance and a
 closed-loop gain of 2. None of the noise sources reads negative. The split of
 the rest between the amplifier and the bias was measured on earlier cells only
@@ -113,8 +117,8 @@ and is not given here.
 Start-up, range change and overload
 -----------------------------------
 
-VCORE enters 1.14 to 1.26 V and stays there 207 us after EN at typical, and
-within 239 us at every corner and both supply ends (CI, from a discharged chip
+VCORE enters 1.14 to 1.26 V and stays there 213 us after EN at typical, and
+within 245 us at every corner and both supply ends (SIM, from a discharged chip
 with the battery connected 10 us before EN). EN is a VIN-domain input. The range inputs are held low by the level shifters
 while VCORE is absent, so the regulator always starts in the low range. The load
 must stay within the low range's 50 uA until VCORE is inside the window and the
@@ -131,30 +135,26 @@ A range change at 50 uA, climb and descent, with the sequencer in the loop:
      - fast_hot
      - view, run
    * - 20 MHz
-     - 60.9 mV
-     - 71.0 mV
-     - no value (simulator stopped)
-     - extracted core, CI
+     - 92.9 mV
+     - not run
+     - not run
+     - extracted core, SIM
    * - 1 MHz
-     - 62.7 mV
-     - 72.1 mV
-     - 71.1 mV
-     - extracted core, CI
-   * - 20 MHz
-     - 54.5 mV
-     - 60.2 mV
-     - 58.3 mV
-     - model, CI (model bench)
+     - 92.9 mV
+     - not run
+     - not run
+     - extracted core, SIM
 
-The specification allows 60 mV. The range change misses it at every corner, at
-typical by 0.9 mV, so both range-change rows are pending
-(doc/failures.rst has the cause and the attempts). The 20 MHz run at fast_hot
-stops in ngspice's co-simulation of the sequencer with a time reversal in the
-Icarus shim, so it gives no value.
+The specification allows 60 mV, and both range-change rows are pending. VCORE
+falls 61 mV when BIAS_HI rises, jumps 76 mV when SEGL_EN rises, and on the way
+down sits about 90 mV low through hand-over state 1/0/0, where the small driver
+works against NI's 16-unit diode (doc/failures.rst has the cause and the
+attempts). The model's range change has not been run through its bench since
+its plate-hold path was added.
 
 A short on VCORE (2 ohm through a wide switch) held for 1 ms does not wind up
 the slow loop. After release VCORE rises at the amplifier's slew rate and peaks
-at 1.2003 V at worst, in either range and at every corner (CI). This holds
+at 1.2064 V at worst, in either range and at every corner (SIM). This holds
 while the range inputs stay high through the short. With the inputs on VCORE,
 as the sequencer drives them, the regulator comes back in the low range, and
 VCORE returns to the window only if the load stays within 50 uA until the core
@@ -162,12 +162,17 @@ asks for the high range again.
 
 .. image:: plots/range_change.png
 .. image:: plots/startup.png
+
+The scenario plot (enable, sleep load, range up, active load steps, range
+down, with the sequencer) is from the old CI run's cells; the scenario has not
+been run on these cells.
+
 .. image:: plots/scenario.png
 
 Stability
 ---------
 
-Worst phase margins, extracted core (CI):
+Worst phase margins, extracted core (SIM, the cases that the README lists):
 
 .. list-table::
    :header-rows: 1
@@ -176,23 +181,24 @@ Worst phase margins, extracted core (CI):
      - fast loop, worst
      - slow loop, worst
    * - 100 pF
-     - 54.9 deg (state 1/1/0, no load, fast_hot)
-     - 80.9 deg (high range, full load, slow_cold)
+     - 45.8 deg (state 1/1/0, no load, ff at 2.0 V and -40 C)
+     - 77.3 deg (high range, full load, slow_cold)
    * - 1 nF (the product's)
-     - 51.5 deg (high range, no load, typical)
-     - 80.8 deg (high range, full load, slow_cold)
+     - 45.2 deg (state 1/1/0, no load, slow_cold)
+     - 77.0 deg (high range, full load, slow_cold)
    * - 4.7 nF
-     - 54.3 deg (low range, no load, fast_hot)
-     - 76.5 deg (low range, full load, slow_cold)
+     - 51.8 deg (state 1/1/0, full load, tt at 2.0 V and -40 C)
+     - 71.9 deg (low range, full load, slow_cold)
 
 The fast loop is opened at the pass device's drain, which every fast path from
 VCORE back to the pass gate goes through, and the slow loop between VFBE and
 VFBD. The worst cases run over both ranges, 0, 3, 10, 30 and 100% of full load,
 and the sequencer's hand-over states, at every corner, and over both ranges at
 0 and full load with 100 pF and 4.7 nF at both supply ends and both temperature
-ends with each corner's transistors and passives. With 100 pF a transient at
-rest and after a tenth-of-full-load step leaves at most 0.044 mV peak to peak
-late in its window, so nothing rings on.
+ends with each corner's transistors and passives; the README says which of
+these cases were run on these cells. The low range's worst is 51.0 deg (ss at
+3.3 V and -40 C, 100 pF, no load). The 100 pF ringing check at the end of a
+transient (ringing_100p) has not been run on these cells.
 
 .. image:: plots/fast_loop.png
 
@@ -279,21 +285,26 @@ Sequencer timing
      - 10 us
      - 200 us
 
-The waits at 20 MHz are measured by the sequencer's testbench (CI, seq_bench:
-10.000, 5.000, 5.000 and 10.000 us), which also checks every output against a
-cycle model of the sequence, RANGE_BUSY against its definition, and the routed
-netlist against the RTL (0 failures, 0 unknown outputs, 0 mismatches).
+The waits at 20 MHz are measured by the sequencer's testbench
+(scripts/seq_bench.sh on this commit: 10.000, 5.000, 5.000 and 10.000 us), which
+also checks every output against a cycle model of the sequence, RANGE_BUSY
+against its definition, the routed netlist against the RTL (0 unknown outputs,
+0 mismatches) and the model's VCORE against the window. With this commit's
+model parameters VCORE falls to 1.137 V during a range change, 2 failures in
+the RTL run and 2 in the routed one, so seq_bench misses (the range change
+above).
 
 Through the stock OpenROAD flow on sg13g2_stdcell, the sequencer is 77 cells
 (1,265 um2 of cells, 9,347 um2 of die) with 0 route violations, 18.5 ns of setup
 slack at the slow corner and 0.13 ns of hold slack at the fast corner, with a
-5% derate (CI, flow).
+5% derate (old CI, flow; the RTL has not changed since).
 
 Real-number model
 -----------------
 
 The model's high-range undershoot against the extracted core's, each at its
-own corner (CI, model bench):
+own corner (SIM, model bench; the fast_hot run had CC's series resistor at
+2.7 kohm, the cells' 1.9 kohm otherwise; slow_cold not run):
 
 .. list-table::
    :header-rows: 1
@@ -303,21 +314,17 @@ own corner (CI, model bench):
      - extracted core
      - difference
    * - typical
-     - 83.3 mV
-     - 90.3 mV
-     - 7.7%
-   * - slow_cold
-     - 74.5 mV
-     - 78.8 mV
-     - 5.5%
+     - 84.7 mV
+     - 91.6 mV
+     - 7.5%
    * - fast_hot
-     - 106.6 mV
-     - 121.5 mV
-     - 12.2%
+     - 100.0 mV
+     - 108.5 mV
+     - 7.8%
 
-The model's low-range step is 58.7 mV at typical against 43.6 mV on the
-extracted core. No row reads it, and the model's VBC and D-load terms, which
-the high-range step needed, also act in the low range.
+The model's low-range step is 59.0 mV at typical against 48.5 mV on the
+extracted core (a scratch run of the model with the typical parameters). No row
+reads it. Before the plate hold's path was modelled it read 78 mV.
 
 .. image:: plots/model_step.png
  Its long records (a 1 ms activity trace and supply rejection
@@ -327,7 +334,7 @@ Area
 ----
 
 The five drawn blocks, as placed by ``layout/gyrail_layout.py``, measured as the
-bounding box of each drawn cell in the CI run's GDS files:
+bounding box of each drawn cell in the GDS files of this commit:
 
 .. list-table::
    :header-rows: 1
@@ -337,15 +344,15 @@ bounding box of each drawn cell in the CI run's GDS files:
    * - gyrail_ea (C1 and the VBP and VBPC decoupling included)
      - 176,122
    * - gyrail_gdrv (CC and D's AC load included)
-     - 34,591
+     - 83,841
    * - gyrail_bias
-     - 10,587
+     - 13,689
    * - gyrail_sink
-     - 5,514
+     - 6,313
    * - gyrail_fvf
-     - 3,612
+     - 3,613
    * - drawn core, sum
-     - 230,426
+     - 283,578
 
 The pass segments, divider and level shifters are not drawn, and the 1 nF
 decoupling (about 0.67 mm2 of cap_cmim) is the chip's, outside the macro.
@@ -353,5 +360,6 @@ decoupling (about 0.67 mm2 of cap_cmim) is the chip's, outside the macro.
 .. image:: plots/layout_gyrail_ea.png
 .. image:: plots/layout_gyrail_gdrv.png
 
-The curves are drawn by ``scripts/plots.py`` from the CI run's waveforms and
-the DS run's noise spectra, and the layout pictures by ``make layout-plots``.
+The curves are drawn by ``scripts/plots.py`` from the SIM runs' waveforms and
+the DS run's noise spectra (the scenario plot from the old CI run), and the
+layout pictures by ``make layout-plots``.

@@ -362,7 +362,9 @@ Review of the drawn core
 
 The drawn core was read as netlists and waveforms (R1 to R10). The rows below
 give what has been built for each finding and the run that covers it. Figures
-marked CI come from the CI run that the README names (commit d1f030e), with the
+marked SIM come from the ``signoff sim`` runs of the cells of commit 0773af3
+that the README lists, and figures marked old CI from the CI run of commit
+d1f030e on earlier cells, where these cells have not been run; both with the
 five drawn blocks extracted and the pass segments, divider and level shifters
 from their schematics.
 
@@ -397,15 +399,16 @@ from their schematics.
        range's margin (doc/failures.rst).
      - ``line_transient`` (new rows line_step_min/max, line_dip_min/max),
        every corner, both ranges, no, half and full load, 1.3 V swings in
-       10 us and 300 mV dips in 1 us from 3.3 and 2.3 V: low range 1.1659 to
-       1.2355 V (CI, fast_hot worst); iq_low 3.81 uA at typical (CI).
+       10 us and 300 mV dips in 1 us from 3.3 and 2.3 V: low range 1.1739 to
+       1.2274 V (SIM, fast_hot worst); iq_low 3.95 uA at typical (SIM).
    * - R3
      - High-range supply step of 1.3 V in about 1 us at 3 mA: VCORE fell to
        0.25 V (extracted, fast_hot).
      - blocks the window during supply steps in the high range
      - While SEGL_H is high CC's plate goes to F through a 10 um NMOS switch
        and 1.9 kohm of rppd (doc/failures.rst).
-     - ``line_transient`` high range: 1.1545 to 1.2307 V (CI, fast_hot worst).
+     - ``line_transient`` high range: 1.1449 to 1.2402 V (SIM; typical and
+       slow_cold worst).
        The 1.3 V step in 1 us is the ``supply_step`` bench, run by ``make
        supply-steps`` (doc/supply_steps.rst): inside the window at every corner
        and in both ranges except the high range at fast_hot, whose fall reaches
@@ -427,10 +430,11 @@ from their schematics.
        in the low range, unchanged). The input pair is 20/2.5 um in four
        fingers, the same area, so it stays in weak inversion at the larger tail.
      - New row ``undershoot_recovery``: within 10 mV of the level before the
-       step 20 us after the undershoot_high step, every corner: 3.5 mV at
-       typical, 5.5 mV worst (CI). ``stability``, every corner (CI): pm_fast
-       51.5 deg worst, pm_slow 76.5 deg worst. Settling to 1% after the
-       high-range step: 12 us at typical (DS in the datasheet; 109 us before).
+       step 20 us after the undershoot_high step, every corner: 3.3 mV at
+       typical, 4.2 mV worst (SIM). ``stability`` (SIM, the cases the README
+       lists): pm_fast 45.2 deg worst, pm_slow 71.9 deg worst. Settling to 1%
+       after the high-range step: 13 us at typical (DS in the datasheet; 109 us
+       before).
    * - R6
      - range_change at slow_cold 72 mV: the VBNH kick, VAMP's move at the
        hand-over and the MNI bank's early exit.
@@ -438,9 +442,10 @@ from their schematics.
      - Not built yet; the range change is the next piece of work. The scaled
        amplifier first made it worse (105 to 116 mV); 5 pF from VBP and from
        VBPC to VIN in the amplifier brought it back (doc/failures.rst).
-     - ``range_change`` (CI): 60.9 mV at typical, 71.0 at slow_cold, no value
-       at fast_hot (d_cosim's time reversal); ``range_change_1mhz``: 62.7 to
-       72.1 mV. Both stay on signoff/pending.
+     - ``range_change`` (SIM): 92.9 mV at typical at 20 MHz and 1 MHz, worse
+       than the 60.9 mV of the old CI since the small driver was cascoded
+       (doc/failures.rst); other corners not run. Both rows stay on
+       signoff/pending.
    * - R7
      - range_change at typical and 20 MHz stops with d_cosim's "time reversal
        in Icarus Shim VPI".
@@ -452,7 +457,7 @@ from their schematics.
        fast crossover near 3 MHz.
      - minor
      - None; the 100 ns row holds.
-     - ``undershoot_high``, every corner: 78.8 to 121.5 mV (CI), against 150.
+     - ``undershoot_high``, every corner: 91.6 to 109.1 mV (SIM), against 150.
    * - R9
      - The transient benches' settled-start guard (VFB within 3 mV of VREF)
        trips on the amplifier's own offset in mismatch samples.
@@ -485,16 +490,16 @@ Review of the planned changes after the drawn core
      - A 20-unit clamp leg (10/2 um) joins the 2:1 mirror through a switch on
        SEGL_H; its gate rests at ground otherwise, and it conducts only while
        the clamp does, so iq does not change. No start-up aid was built (R4).
-     - ``windup``, both ranges, every corner: at most 1.2003 V after release
-       (CI), against 1.32 V.
+     - ``windup``, both ranges, every corner: at most 1.2064 V after release
+       (SIM), against 1.32 V.
    * - Q2
      - Scaled on HI_H, the amplifier would also be fast in hand-over state
        1/0/0, where the small segment regulates: about 17 deg of slow margin.
      - blocks pm_slow_handover
      - The boost legs are switched by SEGL_H, not HI_H; state 1/0/0 keeps the
        60 nA tail.
-     - ``pm_slow_handover``, every corner (CI): 77.2 deg worst (state 1/1/0,
-       4.7 nF, fast_hot); state 1/0/0 keeps 80.0 deg or more.
+     - ``pm_slow_handover``, every corner (SIM): 77.2 deg worst (state 1/1/0,
+       4.7 nF, slow_cold); state 1/0/0 keeps 79.2 deg or more (slow_cold).
    * - Q3
      - The low range's pm_fast at 100 pF and no load had 1.65 deg to spare, and
        R1's larger units would add gate capacitance on NI and PG_S.
@@ -516,3 +521,22 @@ Review of the planned changes after the drawn core
      - The timed clean-clone ``.ci/run`` in the README: 38 minutes, over the
        aim, mostly the stability deck's operating points at slow_cold
        (doc/failures.rst).
+
+Findings after the drawn core's sign-off
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - L1
+     - Opened at the pass drain, the fast loop had 38 deg (typical, 3 mA,
+       100 pF); the low range 20 deg at ss, 3.3 V, -40 C.
+     - blocks pm_fast
+     - CC 38 pF through rppd, MPD_L 1:20, bleeds, cascoded small driver.
+     - ``stability`` (SIM): 45.2 deg worst (state 1/1/0, 1 nF, slow_cold).

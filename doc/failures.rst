@@ -586,6 +586,29 @@ small driver, cascode                 margin      undershoot_low
 
 The last is built.
 
+The range change with the cascoded small driver
+-----------------------------------------------
+
+range_change at typical rose from 60.9 to 92.9 mV (20 MHz) and 92.9 mV at 1 MHz
+(signoff sim of the range_change bench at typical, extracted core, the cells of
+this change). The trace shows where: VCORE falls 61 mV when BIAS_HI rises,
+jumps 75.6 mV up when SEGL_EN rises, and sits 90 mV low for the whole 10 us of
+hand-over state 1/0/0 on the way down. In state 1/0/0 the small driver works
+from NI's 16-unit diode, so for 50 uA it needs eight times its own current at
+NI, three times that out of D, and I1 falls to about half of IF. Before the
+cascode, DIBL raised the small driver's ratio at 3.0 V to about 5, which hid
+part of this; with the cascode the ratio is 2 at every supply, as the low range
+needs. With the high-range bleeds held off in a scratch copy the figure was
+92.8 mV (87.1 up), so they are not the cause. A bank for the small driver that
+switches in with the bias would restore its gain in state 1/0/0; it is not built.
+
+The model did not see this until it was given the low range's CC path: with CC
+at 38 pF on HOLD, a fall of VCORE pulls HOLD down and the hold's common gate
+draws more out of D. Without that path the model's low-range undershoot was
+78 mV at typical against the transistors' 48.5; with it 59 mV. The model's
+range change then takes VCORE to 1.1374 V in the sequencer's testbench, below
+the window, so seq_bench, which holds the model's VCORE to the window, misses.
+
 Tool faults met
 ---------------
 

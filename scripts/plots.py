@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Draw the datasheet's curves from a finished signoff run into doc/plots/.
 
-usage: scripts/plots.py [build/signoff/gyrail] [build/datasheet]
+usage: scripts/plots.py [build/signoff/gyrail] [build/datasheet] [FIGURE,...]
+
+FIGURE is one of startup, steps, scenario, line_transient, loop_gain,
+range_change, model_step and noise; without the list, all of them.
 """
 import math
 import os
@@ -96,9 +99,13 @@ def loop_gain(folder):
 
 def range_change(folder):
     figure, axes = plt.subplots(figsize=(7, 3))
-    for run, label in (("typical_seq_clk_1000000.0", "typical, CLK 1 MHz"),
-                       ("slow_cold", "slow_cold, CLK 20 MHz"),
-                       ("fast_hot", "fast_hot, CLK 20 MHz")):
+    runs = (("typical", "typical, CLK 20 MHz"), ("typical_seq_clk_1000000.0", "typical, CLK 1 MHz"),
+            ("slow_cold", "slow_cold, CLK 20 MHz"), ("fast_hot", "fast_hot, CLK 20 MHz"))
+    present = [(run, label) for run, label in runs
+               if os.path.exists(os.path.join(folder, "spec", "range_change", run, "vcore.dat"))]
+    if not present:
+        raise SystemExit(f"plots: no range_change run in {folder}")
+    for run, label in present:
         times, vcore = wave(folder, "range_change", run)
         axes.plot([t * 1e6 for t in times], vcore, linewidth=0.8, label=label)
     axes.axhspan(1.14, 1.26, color="0.92")
@@ -139,14 +146,16 @@ def model_step(folder):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else "build/signoff/gyrail"
     datasheet = argv[2] if len(argv) > 2 else "build/datasheet"
-    startup(folder)
-    steps(folder)
-    scenario(folder)
-    line_transient(folder)
-    loop_gain(folder)
-    range_change(folder)
-    model_step(folder)
-    noise(datasheet)
+    figures = {"startup": startup, "steps": steps, "scenario": scenario, "line_transient": line_transient,
+               "loop_gain": loop_gain, "range_change": range_change, "model_step": model_step}
+    chosen = argv[3].split(",") if len(argv) > 3 else list(figures) + ["noise"]
+    for name in chosen:
+        if name == "noise":
+            noise(datasheet)
+        elif name in figures:
+            figures[name](folder)
+        else:
+            raise SystemExit(f"plots: unknown figure {name}")
     return 0
 
 

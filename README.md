@@ -159,10 +159,13 @@ their devices' gm at the present current, so the fast loop's slewing under a
 large step comes out of the same equations as its small-signal poles. VCORE and
 VAMP are capacitors, and the amplifier is a transconductance with its output
 resistance, slew limit and C1. CC reaches F through its series resistance, so
-its current follows the voltage across CC and R_CC as F moves with VCORE. The
-cascode bias VBC sits on two 100 nA diodes and sags as F, D and PG_L fall
-(K_BC, K_PG), which makes F fall further for the same fold current, and D's RC
-load to VIN takes some of that current for about a microsecond after a step.
+its current follows the voltage across CC and R_CC as F moves with VCORE; in
+the low range CC's plate is on the hold, whose common gate draws more out of D
+while VCORE falls. The high-range bleed that the gate driver returns into D is
+taken off MPI's current. The cascode bias VBC sits on its diodes (four 100 nA
+units in the high range) and sags as F, D and PG_L fall (K_BC, K_PG), which
+makes F fall further for the same fold current, and D's RC load to VIN takes
+some of that current for about a microsecond after a step.
 benches/model.py simulates the FVF, sink, gate driver, pass and amplifier on
 their own at the corner (through the extracted netlists where a block is
 drawn), writes the parameters, runs the model through the 0.1 to 3 mA step and runs the same step on the extracted regulator. The
@@ -173,121 +176,86 @@ across frequency) run on the model alone and are kept in doc/model_records.rst.
 
 ## Results
 
-Every figure below comes from the CI run of `bash .ci/run` on 2026-12-25 in a
-fresh clone of commit d1f030e on 8 cores, whose `signoff run
-signoff/gyrail.toml` ended SIGNOFF OPEN (every failure is on the pending list)
-and whose five block configurations ended SIGNOFF PASS. The regulator's rows
-simulate the extracted netlists of the five drawn blocks with the schematic pass
-segments, divider and level shifters ("extracted core" in the view column;
-signoff itself labels such runs "schematic" because three blocks are not drawn).
-model_agreement compares the real-number model with that view at each corner,
-the sequencer's rows come from its Icarus testbench (RTL and routed netlist),
-and the flow's from the routed layout. "typical" is the typical corner (its
-sweeps, where the row has them), "worst" is the worst over the three corners,
-their sweeps and, for the mismatch rows, 30 fixed-seed samples. The rows from
-vsg_step on are the project's own. The tables were printed by
-`scripts/results.py` from that run's report.
+On the cells of this commit `bash .ci/run` does not pass. It stops in the unit
+tests: the sequencer's testbench (tests/test_seq_bench.py, the seq_bench row)
+finds the model's VCORE at 1.137 V during a range change, below the 1.14 V
+window. The regulator's own range change misses too (92.9 mV at typical, on the
+pending list): in hand-over state 1/0/0 the cascoded small driver works at its
+true ratio against NI's 16-unit diode (doc/failures.rst). The last complete CI
+run, of commit d1f030e, predates the fast loop's break at the pass drain and
+these cells, so its table is not repeated here.
 
-| row | limit | typical | worst | where | view | status |
-|---|---|---|---|---|---|---|
-| function_typical | >= 1.14 and <= 1.26 V | 1.2 V | 1.20001 V | typical | extracted core, schematic pass, divider and level shifters | met |
-| function_corners | <= 60 mV | 11.49 mV | 15.3105 mV | slow_cold | extracted core, schematic pass, divider and level shifters | met |
-| startup_wake | <= 500 us | 206.8 us | 225.828 us | fast_hot | extracted core, schematic pass, divider and level shifters | met |
-| vcore_min | >= 1.14 V | 1.2 to 1.2 V | 1.19995 V | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
-| vcore_max | <= 1.26 V | 1.2 to 1.2 V | 1.20038 V | fast_hot vdd=3.3 | extracted core, schematic pass, divider and level shifters | met |
-| vcore_min_mismatch | >= 1.14 V |  | 1.1914 V | typical vdd=2.0 sample 6 | extracted core, schematic pass, divider and level shifters | met |
-| vcore_max_mismatch | <= 1.26 V |  | 1.21037 V | typical vdd=2.0 sample 27 | extracted core, schematic pass, divider and level shifters | met |
-| iq_low | <= 4 uA | 3.805 uA | 3.80518 uA | typical | extracted core, schematic pass, divider and level shifters | met |
-| iq_high | <= 60 uA | 57.25 uA | 57.2465 uA | typical | extracted core, schematic pass, divider and level shifters | met |
-| undershoot_high | <= 150 mV | 90.33 mV | 121.457 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
-| undershoot_low | <= 75 mV | 43.61 mV | 53.0176 mV | slow_cold | extracted core, schematic pass, divider and level shifters | met |
-| pm_fast | >= 45 deg | 57.66 to 124.9 deg | 54.2692 deg | fast_hot cload=4.7e-09 hirange=0 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow | >= 45 deg | 80.32 to 85.42 deg | 76.5181 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
-| range_change | <= 60 | | | | | no value |
-| model_agreement | <= 25 % | 7.742 % | 12.2 % | fast_hot | model against the extracted core | met |
-| seq_bench | <= 0  | 0  | 0 | typical | RTL and routed netlist in Icarus, around the model | met |
-| seq_reset | <= 0  | 0  | 0 | typical | RTL and routed netlist in Icarus, around the model | met |
-| flow_route | <= 0  | 0  | 0 | typical | routed layout, OpenROAD | met |
-| flow_setup | >= 0 ns | 18.47 ns | 18.47177 ns | typical | routed layout, OpenROAD | met |
-| flow_hold | >= 0 ns | 0.1303 ns | 0.130278 ns | typical | routed layout, OpenROAD | met |
-| vsg_step | <= 20 mV | 45.14 mV | 61.039 mV | slow_cold | extracted core, schematic pass, divider and level shifters | missed |
-| pm_fast_midload | >= 45 deg | 59.17 to 132.9 deg | 56.5048 deg | fast_hot cload=1e-09 hirange=1 loadfrac=0.03 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow_midload | >= 45 deg | 81.79 to 85.42 deg | 79.6824 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=0.3 | extracted core, schematic pass, divider and level shifters | met |
-| pm_fast_handover | >= 45 deg | 53.75 to 98.12 deg | 52.3162 deg | slow_cold cload=1e-09 handover=2 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow_handover | >= 45 deg | 78.39 to 87.36 deg | 77.2176 deg | fast_hot cload=4.7e-09 handover=2 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
-| pm_fast_product | >= 45 deg | 51.49 to 96.96 deg | 51.4922 deg | typical cload=1e-09 hirange=1 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow_product | >= 45 deg | 82.4 to 84.79 deg | 80.7515 deg | slow_cold cload=1e-09 hirange=1 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
-| ringing_100p | <= 2 mV | 9e-07 to 0.03058 mV | 0.0439639 mV | fast_hot hirange=0 | extracted core, schematic pass, divider and level shifters | met |
-| range_change_1mhz | <= 60 mV | 62.75 mV | 72.1353 mV | slow_cold seq_clk=1000000.0 | extracted core, schematic pass, divider and level shifters | missed |
-| windup | <= 1.32 V | 1.2 to 1.2 V | 1.20034 V | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
-| line_step_min | >= 1.14 V | 1.168 to 1.175 V | 1.15447 V | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
-| line_step_max | <= 1.26 V | 1.22 to 1.233 V | 1.23548 V | fast_hot hirange=0 | extracted core, schematic pass, divider and level shifters | met |
-| line_dip_min | >= 1.14 V | 1.189 to 1.19 V | 1.18116 V | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
-| line_dip_max | <= 1.26 V | 1.21 to 1.211 V | 1.21792 V | fast_hot hirange=1 | extracted core, schematic pass, divider and level shifters | met |
-| undershoot_recovery | <= 10 mV | 3.486 mV | 5.50246 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
-| startup_wake_low_supply | <= 500 us | 217.1 us | 238.955 us | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
-| undershoot_low_low_supply | <= 75 mV | 60.47 mV | 69.8843 mV | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
+The figures below come from `signoff sim signoff/gyrail.toml BENCH --corner
+...` runs, one bench at a time, on the cells of commit 0773af3 (later commits
+change the model and the documents only). Each simulates the extracted netlists
+of the five drawn blocks with the schematic pass segments, divider and level
+shifters ("extracted core"; signoff labels such runs "schematic" because three
+blocks are not drawn). Rows marked "not run" have no figure on these cells.
 
-Three rows miss, and all three are on the pending list with their attempts in
-doc/failures.rst. vsg_step is the low range's own load regulation. The range
-change measures 60.9 mV at typical and 71.0 mV at slow_cold at 20 MHz, and
-62.7 to 72.1 mV at 1 MHz; at fast_hot and 20 MHz ngspice's d_cosim stopped with
-a time reversal in the Icarus shim, so range_change has no value there. The
-stretch rows are printed and gate nothing: supply rejection at 10 kHz is 37.7 to
-40.9 dB against 40, and the low-range quiescent current is 3.6 to 4.0 uA
-against 1.5. The three planted faults were caught: the swapped amplifier inputs
-by function_typical, the large pass segment at half width by undershoot_high and
-the short hand-over wait in the sequencer by seq_bench.
+| row | limit | figures | worst at | status |
+|---|---|---|---|---|
+| function_typical | 1.14 to 1.26 V | 1.2 V at every corner | | met |
+| startup_wake | <= 500 us | 192.5 to 232.0 us | fast_hot | met |
+| startup_wake_low_supply | <= 500 us | up to 245.0 us | fast_hot, 2.0 V | met |
+| iq_low | <= 4 uA | 3.949 uA | typical | met |
+| iq_high | <= 60 uA | 58.59 uA | typical | met |
+| undershoot_high | <= 150 mV | 91.6 to 109.1 mV | fast_hot | met |
+| undershoot_recovery | <= 10 mV | 2.66 to 4.16 mV | fast_hot | met |
+| undershoot_low | <= 75 mV | 46.8 to 58.9 mV | fast_hot | met |
+| undershoot_low_low_supply | <= 75 mV | up to 70.3 mV | fast_hot, 2.0 V | met |
+| windup | <= 1.32 V | 1.2001 to 1.2064 V | fast_hot, low range | met |
+| line_step_min | >= 1.14 V | 1.1449 to 1.1811 V | typical, high range | met |
+| line_step_max | <= 1.26 V | 1.2196 to 1.2402 V | slow_cold, high range | met |
+| line_dip_min | >= 1.14 V | 1.1615 to 1.1945 V | typical, high range | met |
+| line_dip_max | <= 1.26 V | 1.2056 to 1.2387 V | typical, high range | met |
+| pm_fast, pm_fast_midload, pm_fast_product, pm_fast_crossings: high range | >= 45 deg | 46.8 deg worst | ff at 2.0 V and -40 C, 100 pF, no load (46.8 at fast_hot, 100 pF, 30% load) | met |
+| pm_fast_handover: state 1/1/0 | >= 45 deg | 45.2 deg worst | slow_cold, 1 nF, no load | met |
+| pm_fast and its rows: low range | >= 45 deg | 51.0 deg worst | ss at 3.3 V and -40 C, 100 pF, no load | met in the cases run |
+| pm_slow and its rows | >= 45 deg | 71.9 deg worst | slow_cold, low range, 4.7 nF, full load | met in the cases run |
+| range_change | <= 60 mV | 92.9 mV (75.6 up, 92.9 down) | typical; other corners not run | missed, pending |
+| range_change_1mhz | <= 60 mV | 92.9 mV | typical; other corners not run | missed, pending |
+| model_agreement | <= 25 % | 7.54 % | typical | met |
+| seq_bench | <= 0 | 2 failures (RTL), 2 (routed) | typical | missed |
+| vcore_min, vcore_max and their mismatch rows, function_corners, ringing_100p, vsg_step, seq_reset, flow_route, flow_setup, flow_hold | | not run on these cells | | |
 
-The model agrees with the extracted core's high-range undershoot within 7.7%
-(typical), 5.5% (slow_cold) and 12.2% (fast_hot). The sequencer's testbench
-measured the waits at 20 MHz as 10.000, 5.000, 5.000 and 10.000 us. The routed
-sequencer has 18.47 ns of setup slack at the slow corner and 0.13 ns of hold
-slack at the fast one.
+The stability rows open the fast loop at the pass device's drain, which every
+fast path from VCORE back to the pass gate goes through, and the slow loop
+between VFBE and VFBD. The high range was run in every case of every stability
+row at the three corners and at the crossings (2.0 and 3.3 V, -40 and 85 C,
+each corner's transistors and passives; 125 cases), and hand-over state 1/1/0
+in 93 cases (the rows' loads and capacitors at the three corners and the
+crossings). The low range, where CC's plate is on the hold and its series
+resistor is out of the loop, was run in the full set at slow_cold and its
+crossings before that resistor was changed and CC's MIM was split into six units
+(51.0 deg worst), at typical and fast_hot with no load and at 3 to 30% of full
+load (62.6 deg worst), and at tt and ff with 3.3 V and -40 C at no load
+(62.1 deg worst). State 1/0/0 read 91.9 deg or more in the same slow_cold set.
+The worst case of all, state 1/1/0 at slow_cold, 1 nF and no load, has 0.2 deg
+to spare.
 
 Each drawn block's own configuration holds it to one row on its extracted
-netlist, at the three corners:
+netlist, at the three corners (`signoff run signoff/gyrail_NAME.toml` on these
+cells: SIGNOFF PASS for the gate driver, bias, sink and FVF; the amplifier has
+not changed since commit d1f030e and was not run again):
 
 | block | area, um2 | row | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | gyrail_ea | 176,122 | DC gain, at least 70 dB | 102.6 | 106.0 | 90.6 |
-| gyrail_gdrv | 34,591 | slow-gate ramp, 0.5 to 5 us | 1.43 | 1.65 | 1.25 |
-| gyrail_bias | 10,587 | current of a VBN unit, 90 to 110 nA | 98.3 | 97.3 | 99.1 |
-| gyrail_sink | 5,514 | low-range IF with the bleed, 1.05 to 1.4 uA | 1.226 | 1.236 | 1.213 |
-| gyrail_fvf | 3,612 | VSG step between the ranges at equal unit current, at most 30 mV | 18.6 | 21.2 | 16.7 |
+| gyrail_gdrv | 83,841 | slow-gate ramp, 0.5 to 5 us | 1.24 | 1.57 | 0.98 |
+| gyrail_bias | 13,689 | current of a VBN unit, 90 to 110 nA | 98.3 | 97.3 | 99.1 |
+| gyrail_sink | 6,313 | low-range IF with the bleed, 1.05 to 1.4 uA | 1.226 | 1.236 | 1.213 |
+| gyrail_fvf | 3,613 | VSG step between the ranges at equal unit current, at most 30 mV | 18.6 | 21.2 | 16.7 |
 
-The drawn core is 230,426 um2 in all (bounding boxes of the drawn GDS files).
+The drawn core is 283,578 um2 in all (bounding boxes of the drawn GDS files).
 The amplifier's box holds its two 58 x 58 um decoupling MIMs and the boost
-stacks, and the gate driver's holds CC and D's AC load. Each block's figures
-come from its own `signoff run signoff/gyrail_NAME.toml` in the same CI run.
+stacks, and the gate driver's holds CC (38 pF) and D's AC load.
 
-Each bench's time in that run, as the wall time of each run on its own core
-(from the run folders' file times):
-
-| bench | runs | longest run, s | all runs, s |
-|---|---|---|---|
-| dc_accuracy | 69 | 116 | 2325 |
-| flow | 1 | 72 | 72 |
-| iq | 3 | 63 | 142 |
-| line_transient | 6 | 130 | 554 |
-| model | 3 | 412 | 813 |
-| psrr | 3 | 39 | 59 |
-| range_change | 6 | 578 | 1662 |
-| ringing | 6 | 176 | 838 |
-| scenario | 3 | 600 | 1782 |
-| seq_bench | 1 | 136 | 136 |
-| stability | 126 | 181 | 4593 |
-| startup | 6 | 65 | 338 |
-| undershoot_high | 3 | 39 | 107 |
-| undershoot_low | 6 | 65 | 224 |
-| windup | 6 | 110 | 489 |
-
-The regulator's configuration took 34 minutes on 8 cores, its faults
-2 minutes, and the whole of `.ci/run` 38 minutes, over the
-30-minute aim. The stability deck is the largest share: at slow_cold most of its
-operating points are reached only by a 1 ms transient (doc/failures.rst), and
-each case needs four of them. The datasheet (doc/datasheet.rst) adds the figures
-that no row reads, from `make datasheet`.
+The stability deck is the longest part of CI: every case's four AC analyses
+find their operating point again, by gmin stepping or, in the low range with
+load, by a 0.5 ms transient (doc/failures.rst), and the crossing rows add 32
+cases a corner. The stability bench alone at slow_cold took about an hour of
+wall time on 8 cores in these runs. The datasheet (doc/datasheet.rst) adds the
+figures that no row reads, from `make datasheet`.
 
 ## Use
 
