@@ -228,8 +228,8 @@ crossings). The low range, where CC's plate is on the hold and its series
 resistor is out of the loop, was run in the full set at slow_cold and its
 crossings before that resistor was changed and CC's MIM was split into six units
 (51.0 deg worst), at typical and fast_hot with no load and at 3 to 30% of full
-load (62.6 deg worst), and at tt and ff with 3.3 V and -40 C at no load
-(62.1 deg worst). State 1/0/0 read 91.9 deg or more in the same slow_cold set.
+load (62.6 deg worst), and at tt and ff with 3.3 V and -40 C and with 2.0 V
+and 85 C at no load (58.4 deg worst). State 1/0/0 read 91.9 deg or more in the same slow_cold set.
 The worst case of all, state 1/1/0 at slow_cold, 1 nF and no load, has 0.2 deg
 to spare.
 
