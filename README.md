@@ -176,8 +176,9 @@ across frequency) run on the model alone and are kept in doc/model_records.rst.
 
 ## Results
 
-On the cells of this commit `bash .ci/run` does not pass. It stops in the unit
-tests: the sequencer's testbench (tests/test_seq_bench.py, the seq_bench row)
+On the cells of this commit `bash .ci/run` does not pass: in a fresh clone of
+commit f11c31a beside ../shared it exited 2 after 2 minutes in the unit tests,
+where the sequencer's testbench (tests/test_seq_bench.py, the seq_bench row)
 finds the model's VCORE at 1.137 V during a range change, below the 1.14 V
 window. The regulator's own range change misses too (92.9 mV at typical, on the
 pending list): in hand-over state 1/0/0 the cascoded small driver works at its
@@ -229,7 +230,8 @@ resistor is out of the loop, was run in the full set at slow_cold and its
 crossings before that resistor was changed and CC's MIM was split into six units
 (51.0 deg worst), at typical and fast_hot with no load and at 3 to 30% of full
 load (62.6 deg worst), and at tt and ff with 3.3 V and -40 C and with 2.0 V
-and 85 C at no load (58.4 deg worst). State 1/0/0 read 91.9 deg or more in the same slow_cold set.
+and 85 C at no load (58.4 deg worst) and with 3.3 V and -40 C at full load
+(77.2 deg worst). State 1/0/0 read 91.9 deg or more in the same slow_cold set.
 The worst case of all, state 1/1/0 at slow_cold, 1 nF and no load, has 0.2 deg
 to spare.
 
