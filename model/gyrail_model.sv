@@ -107,7 +107,7 @@ module gyrail_model (
     real i_pass, i_drv_s, i_drv_l;
     real dvcore, i_cc;        // CC's current into F through its series path
     real v_rcc;               // drop across that path, towards F
-    real v_hold, i_hold;      // the plate hold's source below its rest, and its current out of D
+    real v_hold, i_hold;      // the plate hold's source below its rest, and its current out of D beyond its bias unit
     real dvbc;                // VBC's sag below its bias
     real i_lr, v_lr;          // D's RC load to VIN: current into D, voltage on its capacitor
     real dvgs, df, g_cc, dpg_l, restore_bc;
@@ -207,14 +207,14 @@ module gyrail_model (
             v_hold = 0.0;
             i_hold = 0.0;
         end else begin
-            i_hold = ekv(ekv_vgs(ibias, IS2 * HOLD_RATIO, VT2, NUT2) + v_hold, IS2 * HOLD_RATIO, VT2, NUT2);
-            v_hold = v_hold - dvcore * dt + (ibias - i_hold) * dt / CC;
+            i_hold = ekv(ekv_vgs(ibias, IS2 * HOLD_RATIO, VT2, NUT2) + v_hold, IS2 * HOLD_RATIO, VT2, NUT2) - ibias;
+            v_hold = v_hold - dvcore * dt - i_hold * dt / CC;
         end
         i_fold = ekv(vgs_fold, IS2, VT2, NUT2);
 
         // mirror diode D, with its RC load to VIN feeding some of I2, and the
         // high-range bleed's return into D
-        i_d_target = i_fold - BLEED_D_SHARE * bleed - bleed_h - i_lr + (i_hold - (segl_en || !en ? 0.0 : ibias));
+        i_d_target = i_fold - BLEED_D_SHARE * bleed - bleed_h - i_lr + i_hold;
         if (i_d_target < 0.0)
             i_d_target = 0.0;
         vsg_d = node_step(vsg_d, i_d_target, ISD, VTD, NUTD, 1.0, 0.0, C_D, dt);
