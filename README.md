@@ -217,7 +217,9 @@ blocks are not drawn). Rows marked "not run" have no figure on these cells.
 | range_change_1mhz | <= 60 mV | 92.9 mV | typical; other corners not run | missed, pending |
 | model_agreement | <= 25 % | 7.54 % | typical | met |
 | seq_bench | <= 0 | 2 failures (RTL), 2 (routed) | typical | missed |
-| vcore_min, vcore_max and their mismatch rows, function_corners, ringing_100p, vsg_step, seq_reset, flow_route, flow_setup, flow_hold | | not run on these cells | | |
+| vcore_min, vcore_max | 1.14 to 1.26 V | 1.2000 to 1.2002 V | slow_cold only, both supply ends | met at slow_cold |
+| vsg_step | <= 20 mV | 69.9 mV | slow_cold only | missed, pending |
+| vcore_min_mismatch, vcore_max_mismatch, function_corners, ringing_100p, seq_reset, flow_route, flow_setup, flow_hold | | not run on these cells | | |
 
 The stability rows open the fast loop at the pass device's drain, which every
 fast path from VCORE back to the pass gate goes through, and the slow loop
