@@ -601,6 +601,8 @@ part of this; with the cascode the ratio is 2 at every supply, as the low range
 needs. With the high-range bleeds held off in a scratch copy the figure was
 92.8 mV (87.1 up), so they are not the cause. A bank for the small driver that
 switches in with the bias would restore its gain in state 1/0/0; it is not built.
+The same loss of gain raised vsg_step at slow_cold from 61.0 to 69.9 mV
+(signoff sim of dc_accuracy at slow_cold, extracted core).
 
 The model did not see this until it was given the low range's CC path: with CC
 at 38 pF on HOLD, a fall of VCORE pulls HOLD down and the hold's common gate
