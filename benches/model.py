@@ -135,6 +135,19 @@ def slope(x, y, low, high):
     return float(np.polyfit(x[keep], y[keep], 1)[0])
 
 
+def onset(x, y, low, high):
+    """x at which the least-squares line of y - y[0] over low <= x <= high reaches zero."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float) - float(y[0])
+    keep = (x >= low) & (x <= high)
+    if keep.sum() < 3:
+        raise ModelError(f"fewer than three points between {low:g} and {high:g}")
+    gain, offset = np.polyfit(x[keep], y[keep], 1)
+    if gain <= 0:
+        raise ModelError(f"no rise between {low:g} and {high:g}")
+    return float(-offset / gain)
+
+
 def crossing(x, y, level=0.0):
     """First x where y crosses `level`, linearly interpolated."""
     for k in range(len(x) - 1):
@@ -317,6 +330,9 @@ def derive(folder, vdd, ibias):
     hand = read_table(out("drive_handover.dat"), 2)
     p["GAIN_L_HIGH"] = slope(high[:, 0], high[:, 1], 2e-6, 10e-6)
     p["GAIN_S_LOW"] = slope(low[:, 0], low[:, 1], 0.5e-6, 1.5e-6)
+    # the current out of D at which the small driver's line starts in the low
+    # range: the bleeds into D and out of NI less the plate hold's bias
+    p["BLEED_D_LOW"] = onset(low[:, 0], low[:, 1], 0.5e-6, 1.5e-6)
     p["GAIN_S_HIGH"] = slope(hand[:, 0], hand[:, 1], 1e-6, 3e-6)
 
     # mirror diode MPI
@@ -401,7 +417,7 @@ def derive(folder, vdd, ibias):
             raise ModelError(f"{key} is {value}")
     for key in ("ROUT_EA_LOW", "ROUT_EA_HIGH", "RG_L", "RG_S", "N_L", "N_S", "GAIN_L_HIGH", "GAIN_S_LOW",
                 "GAIN_S_HIGH", "GM_EA_LOW", "GM_EA_HIGH", "ISRC_EA_LOW", "ISNK_EA_LOW", "C_D", "CC", "R_CC",
-                "R_LR", "C_LR", "TAU_BC"):
+                "R_LR", "C_LR", "TAU_BC", "BLEED_D_LOW"):
         if p[key] <= 0:
             raise ModelError(f"{key} = {p[key]:g} is not positive")
     return p

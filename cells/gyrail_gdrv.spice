@@ -40,6 +40,14 @@ xswn NB HI_H VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * 2.0 V and 50 uA.
 xmnds DSC NI SS VSS sg13_hv_nmos w=1.0u l=0.5u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndsc PG_S VBC DSC VSS sg13_hv_nmos w=2.0u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+* Hand-over bank, four more units on the cascode, on only in state 1/0/0 (bias
+* high, large driver off). There the small driver works from NI's 16-unit diode:
+* at its own 2 units it needed eight times its current at NI, I1 fell to half
+* of IF and VCORE sat 90 mV low. In that state at ss, 3.3 V, -40 C, 100 pF and
+* no load, six units gave 59 deg and four give 69.
+xmndb DSC NI SB1 VSS sg13_hv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xswb1 SB1 SEGLB SB2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswb2 SB2 HI_H VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsws SS SOFFB VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xswsl SS SEGLB VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xisp SOFFB SOFF_H VIN VIN sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u

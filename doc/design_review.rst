@@ -333,9 +333,9 @@ that the README names.
      - Each bank's join and leave kicked D, F and NI.
      - finding
      - The VBN droop is fixed (VBNH). The banks' timing and pre-set gates were
-       not changed. The remaining excursion comes from the small driver's I2 in
-       state 1/0/0, which a banked small driver removes only at the cost of
-       that state's margin (doc/failures.rst).
+       not changed. A 4-unit small-driver bank, on only in state 1/0/0, keeps
+       I1 there. The remaining excursion is the step between the ranges
+       (vsg_step), the low range's I1 loss at 50 uA (doc/failures.rst).
      - ``range_change`` and ``range_change_1mhz``, pending: 71.3 and 71.8 mV
        at slow_cold on the extracted core.
    * - V4
@@ -538,5 +538,6 @@ Findings after the drawn core's sign-off
      - Opened at the pass drain, the fast loop had 38 deg (typical, 3 mA,
        100 pF); the low range 20 deg at ss, 3.3 V, -40 C.
      - blocks pm_fast
-     - CC 38 pF through rppd, MPD_L 1:20, bleeds, cascoded small driver.
+     - CC 38 pF through rppd, MPD_L 1:20, bleeds, cascoded small driver with
+       a bank for state 1/0/0.
      - ``stability`` (SIM): 45.2 deg worst (state 1/1/0, 1 nF, slow_cold).

@@ -591,7 +591,7 @@ The range change with the cascoded small driver
 
 range_change at typical rose from 60.9 to 92.9 mV (20 MHz) and 92.9 mV at 1 MHz
 (signoff sim of the range_change bench at typical, extracted core, the cells of
-this change). The trace shows where: VCORE falls 61 mV when BIAS_HI rises,
+commit 0773af3). The trace shows where: VCORE falls 61 mV when BIAS_HI rises,
 jumps 75.6 mV up when SEGL_EN rises, and sits 90 mV low for the whole 10 us of
 hand-over state 1/0/0 on the way down. In state 1/0/0 the small driver works
 from NI's 16-unit diode, so for 50 uA it needs eight times its own current at
@@ -599,17 +599,62 @@ NI, three times that out of D, and I1 falls to about half of IF. Before the
 cascode, DIBL raised the small driver's ratio at 3.0 V to about 5, which hid
 part of this; with the cascode the ratio is 2 at every supply, as the low range
 needs. With the high-range bleeds held off in a scratch copy the figure was
-92.8 mV (87.1 up), so they are not the cause. A bank for the small driver that
-switches in with the bias would restore its gain in state 1/0/0; it is not built.
-The same loss of gain raised vsg_step at slow_cold from 61.0 to 69.9 mV
-(signoff sim of dc_accuracy at slow_cold, extracted core).
+92.8 mV (87.1 up), so they are not the cause. The same loss of gain raised
+vsg_step at slow_cold from 61.0 to 69.9 mV (signoff sim of dc_accuracy at
+slow_cold, extracted core).
 
-The model did not see this until it was given the low range's CC path: with CC
-at 38 pF on HOLD, a fall of VCORE pulls HOLD down and the hold's common gate
-draws more out of D. Without that path the model's low-range undershoot was
-78 mV at typical against the transistors' 48.5; with it 59 mV. The model's
-range change then takes VCORE to 1.1374 V in the sequencer's testbench, below
-the window, so seq_bench, which holds the model's VCORE to the window, misses.
+Fix: a bank of small-driver units on the cascode that is on only in state
+1/0/0 (two series switches on HI_H and the inverted SEGL_H). Banks of 2, 4, 6
+and 14 units were added to the extracted netlist in scratch runs at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bank, units
+     - range_change up, mV
+     - down, mV
+     - pm_fast in 1/0/0, ss, 3.3 V, -40 C, 100 pF, no load
+   * - none
+     - 75.6
+     - 92.9
+     - 93.7 deg
+   * - 2
+     - 68.1
+     - 55.3
+     - 79.0 deg
+   * - 4
+     - 65.3
+     - 55.2
+     - 68.5 deg
+   * - 6
+     - 63.5
+     - 55.3
+     - 59.2 deg
+   * - 14
+     - not run
+     - not run
+     - 28.3 deg
+
+Four units were drawn. On the extracted core range_change at typical reads
+65.8 mV (65.8 up, 55.2 down). What is left is the step between the ranges
+itself (vsg_step): in the low range at 50 uA, I1 is 0.525 uA against 0.995 uA
+at no load, and MCG1's VSG is 74.6 mV lower than in the high range at 50 uA
+(operating points at typical on the extracted core without the bank, which is
+off in both ranges). The descent's worst is the
+low range's entry (55 mV below, recovered by the slow loop over about 50 us);
+the climb's is the jump when SEGL_EN rises and I1 comes back to IF. A bank does
+not change either, so range_change stays on the pending list with vsg_step.
+
+The model did not see the 1/0/0 loss until it was given the low range's CC
+path: with CC at 38 pF on HOLD, a fall of VCORE pulls HOLD down and the hold's
+common gate draws more out of D. The model's range change then took VCORE to
+1.1374 V in the sequencer's testbench, below the window, so seq_bench, which
+holds the model's VCORE to the window, missed. That minimum was not in state
+1/0/0 but at the low range's entry, 65 mV below, where the transistors read
+55 mV: the model put the low range's driver onset at the sink's whole bleed
+(210 nA out of D) where the transistors' driver starts at about 150 nA, so at
+50 uA its I1 was 0.42 uA against 0.525. The model now takes that onset from the
+driver's own line in the model bench (BLEED_D_LOW).
 
 Tool faults met
 ---------------

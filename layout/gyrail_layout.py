@@ -446,9 +446,11 @@ def gyrail_gdrv():
     block.mos('xmni', 1, dummy='VSS')
     block.mos('xmndl', 54)
     block.mos('xmnib', 7)
+    block.mos('xmndb', 2)
     block.mos('xmnds', 1)
     block.mos('xmni')
     block.mos('xmnds', 1)
+    block.mos('xmndb', 2)
     block.mos('xmnib', 8)
     block.mos('xmndl', 54)
     block.mos('xmni', 1, dummy='VSS')
@@ -464,6 +466,8 @@ def gyrail_gdrv():
     block.mos('xswn')
     block.mos('xsws')
     block.mos('xswsl')
+    block.mos('xswb1')
+    block.mos('xswb2')
 
     # inverters and the slow gate
     for name in ('xisp', 'xisn', 'xilp', 'xiln', 'xihp', 'xihn', 'xirs', 'xirp', 'xirn'):
@@ -484,7 +488,7 @@ def gyrail_gdrv():
     # each other their 14 fF of coupling cost 4 deg at 100 pF
     block.tracks(['VSS', 'D', 'VIN', 'NI', 'VBN', 'PG_L', 'SEGL_H', 'PG_S', 'SOFF_H', 'VCORE', 'HI_H',
                   'DL', 'SL', 'CCB', 'SEGLB', 'CCR', 'SEGLR', 'F', 'SEGLS', 'HOLD', 'VBP', 'LR',
-                  'VBPB', 'VBC', 'VBNB', 'NB', 'SS', 'SOFFB', 'DSC', 'BH', 'BC', 'HIB', 'VBPC'])
+                  'VBPB', 'VBC', 'VBNB', 'NB', 'SS', 'SOFFB', 'DSC', 'BH', 'BC', 'HIB', 'VBPC', 'SB1', 'SB2'])
     return block
 
 

@@ -32,9 +32,8 @@ module gyrail_model (
     parameter bit  START_ON = 1'b1;
     parameter real VREF_NOM = 0.6;
 
-    // Low-range bleed, as a share of the sink's bleed: 275 nA comes back in at D
-    // less the plate hold's 100 nA, and 3 x 25 nA leaves NI, so the drivers still
-    // see the fold's I2.
+    // Low-range bleed at D, BLEED_D_LOW, split between D and NI as drawn: 275 nA
+    // comes back in at D less the plate hold's 100 nA, and 3 x 25 nA leaves NI.
     parameter real BLEED_D_SHARE  = 0.875;
     parameter real BLEED_NI_SHARE = 0.125;
 
@@ -112,7 +111,7 @@ module gyrail_model (
     real i_lr, v_lr;          // D's RC load to VIN: current into D, voltage on its capacitor
     real dvgs, df, g_cc, dpg_l, restore_bc;
     real i_fold_target, i_d_target, i_ni_target;
-    real i_sink, bleed, bleed_h, gain_s, gain_l, gm_ea, islew_src, islew_snk, rout_ea;
+    real i_sink, bleed, bleed_d, bleed_h, gain_s, gain_l, gm_ea, islew_src, islew_snk, rout_ea;
     real x_ea, i_ea, e_ea, c_out, dt;
 
     initial begin
@@ -158,6 +157,7 @@ module gyrail_model (
         // bias currents scale with IBIAS
         i_sink       = (en ? ibias / IBIAS_FIT : 0.0) * ((1.0 - h) * IF_LOW + h * IF_HIGH);
         bleed     = (en ? ibias / IBIAS_FIT : 0.0) * (1.0 - h) * BLEED;
+        bleed_d   = (en ? ibias / IBIAS_FIT : 0.0) * (1.0 - h) * BLEED_D_LOW;
         bleed_h   = (en ? ibias / IBIAS_FIT : 0.0) * h * BLEED_HIGH_D;
         gain_s    = (1.0 - h) * GAIN_S_LOW + h * GAIN_S_HIGH;
         gain_l    = h * GAIN_L_HIGH;
@@ -214,7 +214,7 @@ module gyrail_model (
 
         // mirror diode D, with its RC load to VIN feeding some of I2, and the
         // high-range bleed's return into D
-        i_d_target = i_fold - BLEED_D_SHARE * bleed - bleed_h - i_lr + i_hold;
+        i_d_target = i_fold - BLEED_D_SHARE * bleed_d - bleed_h - i_lr + i_hold;
         if (i_d_target < 0.0)
             i_d_target = 0.0;
         vsg_d = node_step(vsg_d, i_d_target, ISD, VTD, NUTD, 1.0, 0.0, C_D, dt);
@@ -223,7 +223,7 @@ module gyrail_model (
         v_lr = v_lr + i_lr * dt / C_LR;
 
         // driver input NI, the same node's pole scaled with the diode's gm
-        i_ni_target = i_d - BLEED_NI_SHARE * bleed;
+        i_ni_target = i_d - BLEED_NI_SHARE * bleed_d;
         if (i_ni_target < 0.0)
             i_ni_target = 0.0;
         i_ni = settle(i_ni, i_ni_target, TAU_NI * ekv_gm(I_NI_FIT, ISD, NUTD) / ekv_gm(i_ni + 1e-9, ISD, NUTD), dt);

@@ -218,6 +218,19 @@ class Figures(unittest.TestCase):
         with self.assertRaises(model.ModelError):
             model.crossing(np.linspace(0, 1, 11), np.ones(11))
 
+    def test_onset_of_a_driver_line(self):
+        # a driver that starts at 0.15 uA with a gain of 6, read through a held gate
+        # that already sources 2.25 uA: the line starts at 0.15 uA, not where it crosses zero
+        x = np.linspace(0, 2e-6, 201)
+        y = 6 * np.clip(x - 0.15e-6, 0, None) - 2.25e-6
+        self.assertAlmostEqual(model.onset(x, y, 0.5e-6, 1.5e-6) * 1e6, 0.15, places=4)
+        self.assertAlmostEqual(model.onset(x, 6 * np.clip(x - 0.3e-6, 0, None), 0.5e-6, 1.5e-6) * 1e6,
+                               0.3, places=4)
+        with self.assertRaises(model.ModelError):
+            model.onset(x, -y, 0.5e-6, 1.5e-6)
+        with self.assertRaises(model.ModelError):
+            model.onset(x[:40], y[:40], 0.5e-6, 1.5e-6)
+
     def test_undershoot_of_the_model_wave(self):
         times = [k * 1e-7 for k in range(400)]
         values = [1.2 if t < 20e-6 else 1.2 - (0.1 if t < 21e-6 else 0.03) for t in times]
