@@ -446,11 +446,9 @@ def gyrail_gdrv():
     block.mos('xmni', 1, dummy='VSS')
     block.mos('xmndl', 54)
     block.mos('xmnib', 7)
-    block.mos('xmndb', 2)
     block.mos('xmnds', 1)
     block.mos('xmni')
     block.mos('xmnds', 1)
-    block.mos('xmndb', 2)
     block.mos('xmnib', 8)
     block.mos('xmndl', 54)
     block.mos('xmni', 1, dummy='VSS')
@@ -459,9 +457,11 @@ def gyrail_gdrv():
     block.mim('xcc', 6, 3)
     block.fold()
 
-    # cascodes and switches
+    # cascodes and switches; the hand-over bank beside the small driver's
+    # cascode, in the shorter row, so that the tracks keep their length
     block.mos('xmndc')
     block.mos('xmndsc')
+    block.mos('xmndb')
     block.mos('xswl')
     block.mos('xswn')
     block.mos('xsws')
