@@ -645,6 +645,20 @@ low range's entry (55 mV below, recovered by the slow loop over about 50 us);
 the climb's is the jump when SEGL_EN rises and I1 comes back to IF. A bank does
 not change either, so range_change stays on the pending list with vsg_step.
 
+The bank costs the high range about half a degree at 100 pF, though it is off
+there: at fast_hot and 30% of full load the fast loop read 46.8 deg before and
+46.3 deg with the bank drawn among the drivers (extracted core). Its gate adds
+about 10 fF of wiring to NI (94 to 104 fF, from the extracted netlists); the
+bank's devices themselves were worth 0.1 deg (deleted from a copy of the
+extracted netlist). Drawn in the shorter row beside the small driver's cascode,
+which keeps the tracks at their length, it read 46.2 deg, so the placement is
+not the cause. The tightest case, state 1/1/0 at slow_cold, 1 nF and no load,
+went from 45.2 to 45.1 deg. Splitting NI's diode bank instead, so that part of it
+joins only with the large driver, would give the same ratio in state 1/0/0
+without a gate on NI; it was not tried. At ff, 3.3 V, -40 C, 100 pF and 30% of
+full load, a case outside the rows (the crossing rows hold 0 and full load),
+the fast loop read 44.7 deg before the bank and 44.2 deg with it.
+
 The model did not see the 1/0/0 loss until it was given the low range's CC
 path: with CC at 38 pF on HOLD, a fall of VCORE pulls HOLD down and the hold's
 common gate draws more out of D. The model's range change then took VCORE to
