@@ -8,14 +8,13 @@ the core asks.
 
 Each figure names the run that made it and its view:
 
-- **SIM** is ``signoff sim signoff/gyrail.toml BENCH`` on the cells of commit
-  0773af3, one bench at a time, as the README's results list them. No complete
-  CI run of these cells exists: ``.ci/run`` stops in its unit tests (the README
-  says why).
-- **old CI** is the CI run of commit d1f030e (2026-12-25), on earlier cells; a
-  figure is marked so only where these cells have not been run for it.
-- **DS** is ``make datasheet`` at commit 0773af3 (the same cells), the benches
-  that no row reads, at typical only.
+- **CI** is ``bash .ci/run`` on commit ddf1359 (2026-12-26) in a fresh clone:
+  every row at its corners, on the cells of this commit.
+- **SIM** is ``signoff sim signoff/gyrail.toml BENCH``, one bench at a time,
+  on the same cells unless the figure says otherwise.
+- **DS** is ``make datasheet`` at commit 0773af3, the benches that no row reads,
+  at typical only. Its cells differ from these by the hand-over bank, which is
+  off in both ranges, and that bank's wiring on NI.
 - **extracted core** simulates the extracted netlists of the five drawn blocks
   (amplifier, FVF, sink, gate driver, bias) with the schematic pass segments,
   divider and level shifters. **model** is the real-number model with the
@@ -45,15 +44,15 @@ All figures are from the extracted core, with 1 nF on VCORE.
    * - quiescent current at no load, typical (100 nA reference included)
      - 3.95 uA
      - 58.6 uA
-     - SIM
+     - CI
    * - settled VCORE, every corner, both supply ends, 0 and full load
      - 1.1999 to 1.2004 V
      - 1.1999 to 1.2004 V
-     - old CI
+     - CI
    * - settled VCORE over 30 mismatch samples, typical, both supply ends
-     - 1.191 to 1.210 V
-     - 1.191 to 1.210 V
-     - old CI
+     - 1.193 to 1.208 V
+     - 1.193 to 1.208 V
+     - CI
    * - load regulation, 0 to full load, typical
      - 1.4 uV (0.03 mV/mA)
      - 23 uV (0.008 mV/mA)
@@ -64,8 +63,8 @@ All figures are from the extracted core, with 1 nF on VCORE.
      - DS
    * - undershoot, typical / worst corner
      - 48.5 / 70.3 mV (1 to 50 uA in 1 us; worst fast_hot at 2.0 V)
-     - 91.6 / 109.1 mV (0.1 to 3 mA in 100 ns; worst fast_hot)
-     - SIM
+     - 91.7 / 109.2 mV (0.1 to 3 mA in 100 ns; worst fast_hot)
+     - CI
    * - settling to within 1% after that step, typical
      - 94 us
      - 13 us
@@ -74,7 +73,7 @@ All figures are from the extracted core, with 1 nF on VCORE.
        full load, and 300 mV dips in 1 us from 3.3 and 2.3 V, every corner
      - inside 1.14 to 1.26 V (line rows in the README's table)
      - inside 1.14 to 1.26 V (line rows in the README's table)
-     - SIM
+     - CI
    * - supply rejection at 1, 10 and 100 kHz, full load, typical
      - 44.3, 36.2, 33.8 dB
      - 60.1, 39.1, 26.9 dB
@@ -93,13 +92,13 @@ the step within about 1 us and leaves VCORE some tens of mV low, and the
 amplifier then moves VAMP back at its own bandwidth. In the high range the
 amplifier's tail and folding are boosted with the large driver, so its slow
 loop crosses over near 22 kHz and VCORE is within 4.2 mV of its level 20 us
-after the high-range step at every corner (SIM, undershoot_recovery).
+after the high-range step at every corner (CI, undershoot_recovery).
 
 A battery step moves no charge through CC: its plate sits on F, behind the
 common-gate MCG2, in the high range, and on a 100 nA common-gate hold in the
 low range, never on D, which follows VIN. Both ranges hold VCORE inside the
 window through 10 us swings of the whole battery range and 1 us dips of 300 mV
-at every corner (SIM). Steps ten times as fast are the ``make supply-steps``
+at every corner (CI). Steps ten times as fast are the ``make supply-steps``
 target (doc/supply_steps.rst), which has not been run on these cells.
 
 Noise comes from ``.noise`` only, because ngspice's devices are silent in a
@@ -118,7 +117,7 @@ Start-up, range change and overload
 -----------------------------------
 
 VCORE enters 1.14 to 1.26 V and stays there 213 us after EN at typical, and
-within 245 us at every corner and both supply ends (SIM, from a discharged chip
+within 245 us at every corner and both supply ends (CI, from a discharged chip
 with the battery connected 10 us before EN). EN is a VIN-domain input. The range inputs are held low by the level shifters
 while VCORE is absent, so the regulator always starts in the low range. The load
 must stay within the low range's 50 uA until VCORE is inside the window and the
@@ -135,26 +134,33 @@ A range change at 50 uA, climb and descent, with the sequencer in the loop:
      - fast_hot
      - view, run
    * - 20 MHz
-     - 92.9 mV
-     - not run
-     - not run
-     - extracted core, SIM
+     - 65.7 mV
+     - no value (63.3 mV, SIM)
+     - 83.2 mV
+     - extracted core, CI
    * - 1 MHz
-     - 92.9 mV
-     - not run
-     - not run
-     - extracted core, SIM
+     - 41.9 mV
+     - no value (38.9 mV, SIM)
+     - 51.4 mV
+     - extracted core, CI
 
-The specification allows 60 mV, and both range-change rows are pending. VCORE
-falls 61 mV when BIAS_HI rises, jumps 76 mV when SEGL_EN rises, and on the way
-down sits about 90 mV low through hand-over state 1/0/0, where the small driver
-works against NI's 16-unit diode (doc/failures.rst has the cause and the
-attempts). The model's range change has not been run through its bench since
-its plate-hold path was added.
+The specification allows 60 mV. At 1 MHz the range change holds it at typical
+and fast_hot; at 20 MHz it misses, and both rows are pending. At slow_cold the
+CI run has no value: ngspice printed two time-reversal errors of the
+co-simulation just after the request, and signoff rejects such a run. The SIM
+figures in brackets come from the same decks on the layout one commit earlier,
+with the hand-over bank drawn among the drivers, which printed no error. On the climb VCORE jumps
+when SEGL_EN rises and I1 comes back to IF; on the descent it falls about
+55 mV (typical) when the low range takes over at 50 uA. Both are the step
+between the ranges: in the low range at 50 uA the small driver takes about half
+of IF from MCG1, whose VSG is then 75 mV lower than in the high range (typical).
+At 1 MHz the sequencer's waits are twenty times longer and the slow loop takes
+up most of the step. Hand-over state 1/0/0 has a bank of four small-driver
+units of its own, so VCORE no longer sits low there (doc/failures.rst).
 
 A short on VCORE (2 ohm through a wide switch) held for 1 ms does not wind up
 the slow loop. After release VCORE rises at the amplifier's slew rate and peaks
-at 1.2064 V at worst, in either range and at every corner (SIM). This holds
+at 1.2064 V at worst, in either range and at every corner (CI). This holds
 while the range inputs stay high through the short. With the inputs on VCORE,
 as the sequencer drives them, the regulator comes back in the low range, and
 VCORE returns to the window only if the load stays within 50 uA until the core
@@ -163,16 +169,16 @@ asks for the high range again.
 .. image:: plots/range_change.png
 .. image:: plots/startup.png
 
-The scenario plot (enable, sleep load, range up, active load steps, range
-down, with the sequencer) is from the old CI run's cells; the scenario has not
-been run on these cells.
+The scenario (enable, sleep load, range up, active load steps, range down,
+with the sequencer) keeps VCORE within 22.5 to 29.6 mV of 1.2 V over the three
+corners (CI, function_corners); the plot is its typical run.
 
 .. image:: plots/scenario.png
 
 Stability
 ---------
 
-Worst phase margins, extracted core (SIM, the cases that the README lists):
+Worst phase margins, extracted core (CI, every case of the stability rows):
 
 .. list-table::
    :header-rows: 1
@@ -181,24 +187,25 @@ Worst phase margins, extracted core (SIM, the cases that the README lists):
      - fast loop, worst
      - slow loop, worst
    * - 100 pF
-     - 45.8 deg (state 1/1/0, no load, ff at 2.0 V and -40 C)
+     - 46.2 deg (high range, 30% of full load, fast_hot)
      - 77.3 deg (high range, full load, slow_cold)
    * - 1 nF (the product's)
-     - 45.2 deg (state 1/1/0, no load, slow_cold)
+     - 45.1 deg (state 1/1/0, no load, slow_cold)
      - 77.0 deg (high range, full load, slow_cold)
    * - 4.7 nF
-     - 51.8 deg (state 1/1/0, full load, tt at 2.0 V and -40 C)
-     - 71.9 deg (low range, full load, slow_cold)
+     - 52.5 deg (high range, no load, tt at 2.0 V and -40 C)
+     - 70.6 deg (low range, full load, ff at 2.0 V and -40 C)
 
 The fast loop is opened at the pass device's drain, which every fast path from
 VCORE back to the pass gate goes through, and the slow loop between VFBE and
-VFBD. The worst cases run over both ranges, 0, 3, 10, 30 and 100% of full load,
-and the sequencer's hand-over states, at every corner, and over both ranges at
+VFBD. The cases are both ranges at 0, 3, 10, 30 and 100% of full load, and the
+sequencer's hand-over states at 0 and 50 uA, at each corner, and both ranges at
 0 and full load with 100 pF and 4.7 nF at both supply ends and both temperature
-ends with each corner's transistors and passives; the README says which of
-these cases were run on these cells. The low range's worst is 51.0 deg (ss at
-3.3 V and -40 C, 100 pF, no load). The 100 pF ringing check at the end of a
-transient (ringing_100p) has not been run on these cells.
+ends with each corner's transistors and passives (222 cases). The low range's
+worst is 49.9 deg (ss at 3.3 V and -40 C, 100 pF, no load). Outside these
+cases, at ff, 3.3 V, -40 C, 100 pF and 30% of full load, the fast loop reads
+44.2 deg (SIM; on the pending list). The 100 pF ringing check at the end of a
+transient (ringing_100p) reads 0.08 mV at most (CI).
 
 .. image:: plots/fast_loop.png
 
@@ -289,22 +296,19 @@ The waits at 20 MHz are measured by the sequencer's testbench
 (scripts/seq_bench.sh on this commit: 10.000, 5.000, 5.000 and 10.000 us), which
 also checks every output against a cycle model of the sequence, RANGE_BUSY
 against its definition, the routed netlist against the RTL (0 unknown outputs,
-0 mismatches) and the model's VCORE against the window. With this commit's
-model parameters VCORE falls to 1.137 V during a range change, 2 failures in
-the RTL run and 2 in the routed one, so seq_bench misses (the range change
-above).
+0 mismatches) and the model's VCORE against the window: 0 failures, VCORE
+1.14406 to 1.22509 V in the RTL run (model).
 
 Through the stock OpenROAD flow on sg13g2_stdcell, the sequencer is 77 cells
 (1,265 um2 of cells, 9,347 um2 of die) with 0 route violations, 18.5 ns of setup
 slack at the slow corner and 0.13 ns of hold slack at the fast corner, with a
-5% derate (old CI, flow; the RTL has not changed since).
+5% derate (CI, flow).
 
 Real-number model
 -----------------
 
 The model's high-range undershoot against the extracted core's, each at its
-own corner (SIM, model bench; the fast_hot run had CC's series resistor at
-2.7 kohm, the cells' 1.9 kohm otherwise; slow_cold not run):
+own corner (CI, model bench):
 
 .. list-table::
    :header-rows: 1
@@ -314,17 +318,21 @@ own corner (SIM, model bench; the fast_hot run had CC's series resistor at
      - extracted core
      - difference
    * - typical
-     - 84.7 mV
-     - 91.6 mV
-     - 7.5%
+     - 84.5 mV
+     - 91.7 mV
+     - 7.8%
+   * - slow_cold
+     - 97.5 mV
+     - 106.8 mV
+     - 8.7%
    * - fast_hot
-     - 100.0 mV
-     - 108.5 mV
+     - 100.7 mV
+     - 109.2 mV
      - 7.8%
 
-The model's low-range step is 59.0 mV at typical against 48.5 mV on the
-extracted core (a scratch run of the model with the typical parameters). No row
-reads it. Before the plate hold's path was modelled it read 78 mV.
+The model's low-range step is 57.3, 50.6 and 72.5 mV at typical, slow_cold and
+fast_hot against 48.5, 46.8 and 59.0 mV on the extracted core (CI, model bench
+and undershoot_low). No row reads it.
 
 .. image:: plots/model_step.png
  Its long records (a 1 ms activity trace and supply rejection
@@ -344,7 +352,7 @@ bounding box of each drawn cell in the GDS files of this commit:
    * - gyrail_ea (C1 and the VBP and VBPC decoupling included)
      - 176,122
    * - gyrail_gdrv (CC and D's AC load included)
-     - 83,841
+     - 84,492
    * - gyrail_bias
      - 13,689
    * - gyrail_sink
@@ -352,7 +360,7 @@ bounding box of each drawn cell in the GDS files of this commit:
    * - gyrail_fvf
      - 3,613
    * - drawn core, sum
-     - 283,578
+     - 284,229
 
 The pass segments, divider and level shifters are not drawn, and the 1 nF
 decoupling (about 0.67 mm2 of cap_cmim) is the chip's, outside the macro.
@@ -360,6 +368,6 @@ decoupling (about 0.67 mm2 of cap_cmim) is the chip's, outside the macro.
 .. image:: plots/layout_gyrail_ea.png
 .. image:: plots/layout_gyrail_gdrv.png
 
-The curves are drawn by ``scripts/plots.py`` from the SIM runs' waveforms and
-the DS run's noise spectra (the scenario plot from the old CI run), and the
-layout pictures by ``make layout-plots``.
+The curves are drawn by ``scripts/plots.py`` from the CI run's waveforms (the
+range change without the slow_cold runs, which have no value) and the DS run's
+noise spectra, and the layout pictures by ``make layout-plots``.

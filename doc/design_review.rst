@@ -336,8 +336,9 @@ that the README names.
        not changed. A 4-unit small-driver bank, on only in state 1/0/0, keeps
        I1 there. The remaining excursion is the step between the ranges
        (vsg_step), the low range's I1 loss at 50 uA (doc/failures.rst).
-     - ``range_change`` and ``range_change_1mhz``, pending: 71.3 and 71.8 mV
-       at slow_cold on the extracted core.
+     - ``range_change`` pending: 65.7 mV at typical, 83.2 at fast_hot (CI of
+       ddf1359); ``range_change_1mhz`` 41.9 and 51.4 mV there; both without a
+       value at slow_cold (co-simulation error, doc/failures.rst).
    * - V4
      - A threshold-tracking cascode bias did not hold MND_L's drain at 0.4 V.
      - finding
@@ -439,13 +440,12 @@ from their schematics.
      - range_change at slow_cold 72 mV: the VBNH kick, VAMP's move at the
        hand-over and the MNI bank's early exit.
      - blocks range_change
-     - Not built yet; the range change is the next piece of work. The scaled
-       amplifier first made it worse (105 to 116 mV); 5 pF from VBP and from
-       VBPC to VIN in the amplifier brought it back (doc/failures.rst).
-     - ``range_change`` (SIM): 92.9 mV at typical at 20 MHz and 1 MHz, worse
-       than the 60.9 mV of the old CI since the small driver was cascoded
-       (doc/failures.rst); other corners not run. Both rows stay on
-       signoff/pending.
+     - 5 pF from VBP and from VBPC to VIN in the amplifier; a small-driver bank
+       for state 1/0/0. The step between the ranges (vsg_step) is not removed
+       (doc/failures.rst).
+     - ``range_change`` (CI of ddf1359): 65.7 mV at typical, 83.2 mV at
+       fast_hot at 20 MHz; 41.9 and 51.4 mV at 1 MHz; no value at slow_cold.
+       Both rows stay on signoff/pending.
    * - R7
      - range_change at typical and 20 MHz stops with d_cosim's "time reversal
        in Icarus Shim VPI".
@@ -540,4 +540,5 @@ Findings after the drawn core's sign-off
      - blocks pm_fast
      - CC 38 pF through rppd, MPD_L 1:20, bleeds, cascoded small driver with
        a bank for state 1/0/0.
-     - ``stability`` (SIM): 45.2 deg worst (state 1/1/0, 1 nF, slow_cold).
+     - ``stability`` (CI of ddf1359, 222 cases): 45.1 deg worst (state 1/1/0,
+       1 nF, slow_cold).

@@ -670,6 +670,23 @@ holds the model's VCORE to the window, missed. That minimum was not in state
 50 uA its I1 was 0.42 uA against 0.525. The model now takes that onset from the
 driver's own line in the model bench (BLEED_D_LOW).
 
+The range change at slow_cold: time reversal in the co-simulation
+------------------------------------------------------------------
+
+In the CI run of commit ddf1359 both range_change runs at slow_cold (20 MHz and
+1 MHz) printed two errors each, "time reversal (3.015e-05->3.0139e-05) in
+Icarus Shim VPI!" and at 33.0 us for 1 MHz, just after the request reaches the
+sequencer: ngspice rejected a time step after d_cosim had already run Icarus up
+to it, and Icarus cannot be taken back. The transients ran to their end, but
+signoff takes an ngspice error as a run without a value, so neither row has a
+figure at slow_cold from that run. The same decks on the layout with the bank
+drawn among the drivers (one commit earlier) printed no such error and read 63.3
+and 38.9 mV (scratch runs): the error depends on where ngspice happens to place
+its steps. Not done: a bench that gives ngspice a breakpoint on every clock and
+request edge, or a smaller step ceiling around them, so that no step is
+rejected after the digital side has moved; range_change_1mhz, met at typical
+and fast_hot, stays on the pending list until then.
+
 Tool faults met
 ---------------
 

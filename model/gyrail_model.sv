@@ -159,6 +159,9 @@ module gyrail_model (
         bleed     = (en ? ibias / IBIAS_FIT : 0.0) * (1.0 - h) * BLEED;
         bleed_d   = (en ? ibias / IBIAS_FIT : 0.0) * (1.0 - h) * BLEED_D_LOW;
         bleed_h   = (en ? ibias / IBIAS_FIT : 0.0) * h * BLEED_HIGH_D;
+        // GAIN_S_HIGH is measured in state 1/0/0, with the hand-over bank on; in
+        // 1/1/0 the bank is off, so there the small driver's share of the drive
+        // (a few percent beside the large one) is about three times too large
         gain_s    = (1.0 - h) * GAIN_S_LOW + h * GAIN_S_HIGH;
         gain_l    = h * GAIN_L_HIGH;
         // the amplifier's tail and folding scale with the large driver's enable

@@ -53,7 +53,9 @@ the plate never sits on D, which is one VSG below VIN and follows every supply
 slope. D has an AC load of its own to VIN, 235 kohm and 6.3 pF. Both drivers
 have an NMOS cascode on VBC: MND_L's keeps its gate-drain capacitance off NI,
 and MND_S's holds the small driver's ratio over the battery range, which DIBL
-would otherwise raise threefold at 3.3 V. VBC gains three switched units in the
+would otherwise raise threefold at 3.3 V. In hand-over state 1/0/0 (high bias,
+large driver off) four more small-driver units join on the same cascode, since
+the small driver then works from NI's 16-unit diode. VBC gains three switched units in the
 high range, so that it sags less in a full-load step. Each range runs MCG2
 faster at no load with a bleed that the sink draws at F and the gate driver
 returns into D: 200 nA in the low range (275 nA in at D less the hold's 100 nA,
@@ -176,90 +178,113 @@ across frequency) run on the model alone and are kept in doc/model_records.rst.
 
 ## Results
 
-On the cells of this commit `bash .ci/run` does not pass: in a fresh clone of
-commit f11c31a beside ../shared it exited 2 after 2 minutes in the unit tests,
-where the sequencer's testbench (tests/test_seq_bench.py, the seq_bench row)
-finds the model's VCORE at 1.137 V during a range change, below the 1.14 V
-window. The regulator's own range change misses too (92.9 mV at typical, on the
-pending list): in hand-over state 1/0/0 the cascoded small driver works at its
-true ratio against NI's 16-unit diode (doc/failures.rst). The last complete CI
-run, of commit d1f030e, predates the fast loop's break at the pass drain and
-these cells, so its table is not repeated here.
+`bash .ci/run` in a fresh clone of commit ddf1359 beside ../shared, with an
+empty HOME, exited 2 after 129 minutes on 8 cores. The 132 unit tests, the
+layout rules and the five block configurations passed (SIGNOFF PASS); the top
+configuration ended SIGNOFF FAIL on one item: range_change_1mhz at slow_cold
+gave no value, because ngspice printed two "time reversal in Icarus Shim VPI"
+errors just after the request reached the sequencer (doc/failures.rst). That
+row had been taken off the pending list on a scratch run of the same deck one
+layout earlier, which printed no error and read 38.9 mV; the next commit puts
+it back on the list. range_change at slow_cold met the same error; it was
+already pending. Every other row is met, or missed and pending (vsg_step,
+range_change). The table below is `scripts/results.py` on that run; the two
+range-change lines are filled in by hand from its runs at typical and fast_hot,
+because the script shows no figure for a row with a run that gave none.
 
-The figures below come from `signoff sim signoff/gyrail.toml BENCH --corner
-...` runs, one bench at a time, on the cells of commit 0773af3 (later commits
-change the model and the documents only). Each simulates the extracted netlists
-of the five drawn blocks with the schematic pass segments, divider and level
-shifters ("extracted core"; signoff labels such runs "schematic" because three
-blocks are not drawn). Rows marked "not run" have no figure on these cells.
+Every bench simulates the extracted netlists of the five drawn blocks with the
+schematic pass segments, divider and level shifters ("extracted core"; signoff
+labels such runs "schematic" because three blocks are not drawn).
 
-| row | limit | figures | worst at | status |
-|---|---|---|---|---|
-| function_typical | 1.14 to 1.26 V | 1.2 V at every corner | | met |
-| startup_wake | <= 500 us | 192.5 to 232.0 us | fast_hot | met |
-| startup_wake_low_supply | <= 500 us | up to 245.0 us | fast_hot, 2.0 V | met |
-| iq_low | <= 4 uA | 3.949 uA | typical | met |
-| iq_high | <= 60 uA | 58.59 uA | typical | met |
-| undershoot_high | <= 150 mV | 91.6 to 109.1 mV | fast_hot | met |
-| undershoot_recovery | <= 10 mV | 2.66 to 4.16 mV | fast_hot | met |
-| undershoot_low | <= 75 mV | 46.8 to 58.9 mV | fast_hot | met |
-| undershoot_low_low_supply | <= 75 mV | up to 70.3 mV | fast_hot, 2.0 V | met |
-| windup | <= 1.32 V | 1.2001 to 1.2064 V | fast_hot, low range | met |
-| line_step_min | >= 1.14 V | 1.1449 to 1.1811 V | typical, high range | met |
-| line_step_max | <= 1.26 V | 1.2196 to 1.2402 V | slow_cold, high range | met |
-| line_dip_min | >= 1.14 V | 1.1615 to 1.1945 V | typical, high range | met |
-| line_dip_max | <= 1.26 V | 1.2056 to 1.2387 V | typical, high range | met |
-| pm_fast, pm_fast_midload, pm_fast_product, pm_fast_crossings: high range | >= 45 deg | 46.8 deg worst | ff at 2.0 V and -40 C, 100 pF, no load (46.8 at fast_hot, 100 pF, 30% load) | met |
-| pm_fast_handover: state 1/1/0 | >= 45 deg | 45.2 deg worst | slow_cold, 1 nF, no load | met |
-| pm_fast and its rows: low range | >= 45 deg | 51.0 deg worst | ss at 3.3 V and -40 C, 100 pF, no load | met in the cases run |
-| pm_slow and its rows | >= 45 deg | 71.9 deg worst | slow_cold, low range, 4.7 nF, full load | met in the cases run |
-| range_change | <= 60 mV | 92.9 mV (75.6 up, 92.9 down) | typical; other corners not run | missed, pending |
-| range_change_1mhz | <= 60 mV | 92.9 mV | typical; other corners not run | missed, pending |
-| model_agreement | <= 25 % | 7.54 % | typical | met |
-| seq_bench | <= 0 | 2 failures (RTL), 2 (routed) | typical | missed |
-| vcore_min, vcore_max | 1.14 to 1.26 V | 1.2000 to 1.2002 V | slow_cold only, both supply ends | met at slow_cold |
-| vsg_step | <= 20 mV | 69.9 mV | slow_cold only | missed, pending |
-| vcore_min_mismatch, vcore_max_mismatch, function_corners, ringing_100p, seq_reset, flow_route, flow_setup, flow_hold | | not run on these cells | | |
+| row | limit | typical | worst | where | view | status |
+|---|---|---|---|---|---|---|
+| function_typical | >= 1.14 and <= 1.26 V | 1.2 V | 1.20001 V | typical | extracted core, schematic pass, divider and level shifters | met |
+| function_corners | <= 60 mV | 22.95 mV | 29.6096 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
+| startup_wake | <= 500 us | 212.8 us | 231.98 us | fast_hot | extracted core, schematic pass, divider and level shifters | met |
+| vcore_min | >= 1.14 V | 1.2 to 1.2 V | 1.19994 V | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
+| vcore_max | <= 1.26 V | 1.2 to 1.2 V | 1.20038 V | fast_hot vdd=3.3 | extracted core, schematic pass, divider and level shifters | met |
+| vcore_min_mismatch | >= 1.14 V |  | 1.19315 V | typical vdd=2.0 sample 19 | extracted core, schematic pass, divider and level shifters | met |
+| vcore_max_mismatch | <= 1.26 V |  | 1.20795 V | typical vdd=2.0 sample 10 | extracted core, schematic pass, divider and level shifters | met |
+| iq_low | <= 4 uA | 3.949 uA | 3.94913 uA | typical | extracted core, schematic pass, divider and level shifters | met |
+| iq_high | <= 60 uA | 58.59 uA | 58.5939 uA | typical | extracted core, schematic pass, divider and level shifters | met |
+| undershoot_high | <= 150 mV | 91.7 mV | 109.2 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
+| undershoot_low | <= 75 mV | 48.51 mV | 58.9716 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
+| pm_fast | >= 45 deg | 50.81 to 88.21 deg | 49.1599 deg | fast_hot cload=1e-10 hirange=1 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow | >= 45 deg | 74.55 to 82.42 deg | 71.8975 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
+| range_change | <= 60 mV | 65.75 mV | 83.22 mV | fast_hot; no value at slow_cold | extracted core, schematic pass, divider and level shifters | missed, pending |
+| model_agreement | <= 25 % | 7.837 % | 8.725 % | slow_cold | model against the extracted core | met |
+| seq_bench | <= 0  | 0  | 0 | typical | RTL and routed netlist in Icarus, around the model | met |
+| seq_reset | <= 0  | 0  | 0 | typical | RTL and routed netlist in Icarus, around the model | met |
+| flow_route | <= 0  | 0  | 0 | typical | routed layout, OpenROAD | met |
+| flow_setup | >= 0 ns | 18.47 ns | 18.47177 ns | typical | routed layout, OpenROAD | met |
+| flow_hold | >= 0 ns | 0.1303 ns | 0.130278 ns | typical | routed layout, OpenROAD | met |
+| vsg_step | <= 20 mV | 74.58 mV | 89.176 mV | fast_hot | extracted core, schematic pass, divider and level shifters | missed, pending |
+| pm_fast_midload | >= 45 deg | 48.26 to 79.35 deg | 46.2405 deg | fast_hot cload=1e-10 hirange=1 loadfrac=0.3 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow_midload | >= 45 deg | 77.48 to 82.4 deg | 75.9959 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=0.3 | extracted core, schematic pass, divider and level shifters | met |
+| pm_fast_handover | >= 45 deg | 50.02 to 91.97 deg | 45.1087 deg | slow_cold cload=1e-09 handover=2 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow_handover | >= 45 deg | 79.29 to 87.18 deg | 77.1513 deg | slow_cold cload=4.7e-09 handover=2 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_fast_product | >= 45 deg | 57.77 to 83.06 deg | 47.203 deg | slow_cold cload=1e-09 hirange=1 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow_product | >= 45 deg | 79.48 to 81.33 deg | 77.022 deg | slow_cold cload=1e-09 hirange=1 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
+| ringing_100p | <= 2 mV | 8e-07 to 0.05363 mV | 0.0838487 mV | fast_hot hirange=0 | extracted core, schematic pass, divider and level shifters | met |
+| range_change_1mhz | <= 60 mV | 41.95 mV | 51.45 mV | fast_hot; no value at slow_cold | extracted core, schematic pass, divider and level shifters | no value at slow_cold |
+| windup | <= 1.32 V | 1.2 to 1.206 V | 1.20643 V | fast_hot hirange=0 | extracted core, schematic pass, divider and level shifters | met |
+| line_step_min | >= 1.14 V | 1.145 to 1.179 V | 1.14534 V | typical hirange=1 | extracted core, schematic pass, divider and level shifters | met |
+| line_step_max | <= 1.26 V | 1.222 to 1.228 V | 1.24 V | slow_cold hirange=1 | extracted core, schematic pass, divider and level shifters | met |
+| line_dip_min | >= 1.14 V | 1.162 to 1.194 V | 1.16157 V | typical hirange=1 | extracted core, schematic pass, divider and level shifters | met |
+| line_dip_max | <= 1.26 V | 1.206 to 1.239 V | 1.23865 V | typical hirange=1 | extracted core, schematic pass, divider and level shifters | met |
+| undershoot_recovery | <= 10 mV | 3.278 mV | 4.15807 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
+| pm_fast_crossings | >= 45 deg | 47.89 to 91.8 deg | 46.4917 deg | fast_hot cload=1e-10 hirange=1 loadfrac=0 temp=-40 vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow_crossings | >= 45 deg | 71.42 to 83.02 deg | 70.5524 deg | fast_hot cload=4.7e-09 hirange=0 loadfrac=1 temp=-40 vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
+| startup_wake_low_supply | <= 500 us | 223.1 us | 245.037 us | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
+| undershoot_low_low_supply | <= 75 mV | 56.33 mV | 70.3021 mV | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
 
 The stability rows open the fast loop at the pass device's drain, which every
 fast path from VCORE back to the pass gate goes through, and the slow loop
-between VFBE and VFBD. The high range was run in every case of every stability
-row at the three corners and at the crossings (2.0 and 3.3 V, -40 and 85 C,
-each corner's transistors and passives; 125 cases), and hand-over state 1/1/0
-in 93 cases (the rows' loads and capacitors at the three corners and the
-crossings). The low range, where CC's plate is on the hold and its series
-resistor is out of the loop, was run in the full set at slow_cold and its
-crossings before that resistor was changed and CC's MIM was split into six units
-(51.0 deg worst), at typical and fast_hot with no load and at 3 to 30% of full
-load (62.6 deg worst), and at tt and ff with 3.3 V and -40 C and with 2.0 V
-and 85 C at no load (58.4 deg worst) and with 3.3 V and -40 C at full load
-(77.2 deg worst). State 1/0/0 read 91.9 deg or more in the same slow_cold set.
-The worst case of all, state 1/1/0 at slow_cold, 1 nF and no load, has 0.2 deg
-to spare.
+between VFBE and VFBD: 222 cases, both ranges and the hand-over states, at the
+three corners and at 2.0 and 3.3 V with -40 and 85 C. The tightest is state
+1/1/0 at slow_cold, 1 nF and no load, 45.1 deg; the low range's worst is 49.9
+deg (ss, 3.3 V, -40 C, 100 pF, no load). At ff, 3.3 V, -40 C, 100 pF and 30% of
+full load, a case that no row holds, a scratch run read 44.2 deg; it is on the
+pending list.
+
+Bench times in that run (CPU seconds of each run; CI's 129 minutes of wall time
+are over the 30-minute aim, mostly the stability deck's 222 cases, each of
+which finds its operating point again for each AC analysis, and the range
+change at 1 MHz, 870 us of transient):
+
+| bench | runs | longest run, s | all runs, s |
+|---|---|---|---|
+| dc_accuracy | 69 | 389 | 9226 |
+| flow | 1 | 189 | 189 |
+| iq | 3 | 179 | 353 |
+| line_transient | 6 | 348 | 1595 |
+| model | 3 | 3105 | 4432 |
+| psrr | 3 | 102 | 157 |
+| range_change | 6 | 2263 | 6063 |
+| ringing | 6 | 466 | 2277 |
+| scenario | 3 | 2119 | 6297 |
+| seq_bench | 1 | 372 | 372 |
+| stability | 222 | 504 | 22481 |
+| startup | 6 | 249 | 1141 |
+| undershoot_high | 3 | 439 | 642 |
+| undershoot_low | 6 | 168 | 553 |
+| windup | 6 | 299 | 1415 |
 
 Each drawn block's own configuration holds it to one row on its extracted
-netlist, at the three corners (`signoff run signoff/gyrail_NAME.toml` on these
-cells: SIGNOFF PASS for the gate driver, bias, sink and FVF; the amplifier has
-not changed since commit d1f030e and was not run again):
+netlist, at the three corners (the same CI run: SIGNOFF PASS for all five):
 
 | block | area, um2 | row | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | gyrail_ea | 176,122 | DC gain, at least 70 dB | 102.6 | 106.0 | 90.6 |
-| gyrail_gdrv | 83,841 | slow-gate ramp, 0.5 to 5 us | 1.24 | 1.57 | 0.98 |
+| gyrail_gdrv | 84,492 | slow-gate ramp, 0.5 to 5 us | 1.27 | 1.60 | 1.02 |
 | gyrail_bias | 13,689 | current of a VBN unit, 90 to 110 nA | 98.3 | 97.3 | 99.1 |
 | gyrail_sink | 6,313 | low-range IF with the bleed, 1.05 to 1.4 uA | 1.226 | 1.236 | 1.213 |
 | gyrail_fvf | 3,613 | VSG step between the ranges at equal unit current, at most 30 mV | 18.6 | 21.2 | 16.7 |
 
-The drawn core is 283,578 um2 in all (bounding boxes of the drawn GDS files).
+The drawn core is 284,229 um2 in all (bounding boxes of the drawn GDS files).
 The amplifier's box holds its two 58 x 58 um decoupling MIMs and the boost
-stacks, and the gate driver's holds CC (38 pF) and D's AC load.
-
-The stability deck is the longest part of CI: every case's four AC analyses
-find their operating point again, by gmin stepping or, in the low range with
-load, by a 0.5 ms transient (doc/failures.rst), and the crossing rows add 32
-cases a corner. The stability bench alone at slow_cold took about an hour of
-wall time on 8 cores in these runs. The datasheet (doc/datasheet.rst) adds the
-figures that no row reads, from `make datasheet`.
+stacks, and the gate driver's holds CC (38 pF) and D's AC load. The datasheet
+(doc/datasheet.rst) adds the figures that no row reads, from `make datasheet`.
 
 ## Use
 
