@@ -185,9 +185,10 @@ configuration ended SIGNOFF FAIL on one item: range_change_1mhz at slow_cold
 gave no value, because ngspice printed two "time reversal in Icarus Shim VPI"
 errors just after the request reached the sequencer (doc/failures.rst). That
 row had been taken off the pending list on a scratch run of the same deck one
-layout earlier, which printed no error and read 38.9 mV; the next commit puts
-it back on the list. range_change at slow_cold met the same error; it was
-already pending. Every other row is met, or missed and pending (vsg_step,
+layout earlier, which printed no error and read 38.9 mV. It is back on the
+list in commit d0acaae, after which every failure of that run is under a
+pending row; CI has not been run again since. range_change at slow_cold met the
+same error; it was already pending. Every other row is met, or missed and pending (vsg_step,
 range_change). The table below is `scripts/results.py` on that run; the two
 range-change lines are filled in by hand from its runs at typical and fast_hot,
 because the script shows no figure for a row with a run that gave none.
