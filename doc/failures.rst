@@ -682,10 +682,14 @@ signoff takes an ngspice error as a run without a value, so neither row has a
 figure at slow_cold from that run. The same decks on the layout with the bank
 drawn among the drivers (one commit earlier) printed no such error and read 63.3
 and 38.9 mV (scratch runs): the error depends on where ngspice happens to place
-its steps. Not done: a bench that gives ngspice a breakpoint on every clock and
-request edge, or a smaller step ceiling around them, so that no step is
-rejected after the digital side has moved; range_change_1mhz, met at typical
-and fast_hot, stays on the pending list until then.
+its steps. Under ``signoff sim`` the 1 MHz case at slow_cold shows the same
+two errors within about four minutes, at the same times, so it can be tried
+quickly. With the output bridges' edges at 10 ns instead of 1 ns, with
+d_cosim's delay at 1 ns instead of 100 ps, and with trtol=1, the same two
+errors came back at 33 us. With the step ceiling at 5 ns instead of 20 ns no
+error had been printed after 11 minutes, but the run was not finished, so it
+is not known whether it got past 33 us. range_change_1mhz, met at typical and
+fast_hot, stays on the pending list until a bench runs clean at slow_cold.
 
 Tool faults met
 ---------------
