@@ -125,27 +125,28 @@ def fit_ekv(v, i, low, high):
     return i_s, vt, nut
 
 
-def slope(x, y, low, high):
-    """Least-squares slope of y over low <= x <= high."""
+def line(x, y, low, high):
+    """Least-squares gain and offset of y over low <= x <= high."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     keep = (x >= low) & (x <= high)
     if keep.sum() < 3:
         raise ModelError(f"fewer than three points between {low:g} and {high:g}")
-    return float(np.polyfit(x[keep], y[keep], 1)[0])
+    gain, offset = np.polyfit(x[keep], y[keep], 1)
+    return float(gain), float(offset)
+
+
+def slope(x, y, low, high):
+    """Least-squares slope of y over low <= x <= high."""
+    return line(x, y, low, high)[0]
 
 
 def onset(x, y, low, high):
     """x at which the least-squares line of y - y[0] over low <= x <= high reaches zero."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float) - float(y[0])
-    keep = (x >= low) & (x <= high)
-    if keep.sum() < 3:
-        raise ModelError(f"fewer than three points between {low:g} and {high:g}")
-    gain, offset = np.polyfit(x[keep], y[keep], 1)
+    gain, offset = line(x, np.asarray(y, dtype=float) - float(y[0]), low, high)
     if gain <= 0:
         raise ModelError(f"no rise between {low:g} and {high:g}")
-    return float(-offset / gain)
+    return -offset / gain
 
 
 def crossing(x, y, level=0.0):
