@@ -207,14 +207,23 @@ MIN_SLOW_GAIN_DB = 40.0
 
 
 def bench_stability(folder, params):
-    for loop in ("fast", "slow"):
-        freq, tv, ti = read_loop(os.path.join(folder, f"loop_{loop}.dat"))
-        gain = [loop_gain(v, i) for v, i in zip(tv, ti)]
-        peak = 20 * math.log10(max(abs(value) for value in gain))
-        if loop == "slow" and peak < MIN_SLOW_GAIN_DB:
-            raise MeasureError(f"slow loop gain peaks at {peak:.1f} dB, under {MIN_SLOW_GAIN_DB:g}: not regulating")
-        figure(f"pm_{loop}_deg", phase_margin(freq, gain))
-        figure(f"peak_gain_{loop}_db", peak)
+    """Both loops' margins for each load capacitor the deck ran, a line each.
+
+    The deck writes loop_fast_N.dat and loop_slow_N.dat for its Nth capacitor,
+    N = 1, 2, ...; the first pair must be there, and each pair whole."""
+    case = 1
+    while case == 1 or any(os.path.isfile(os.path.join(folder, f"loop_{loop}_{case}.dat"))
+                           for loop in ("fast", "slow")):
+        for loop in ("fast", "slow"):
+            freq, tv, ti = read_loop(os.path.join(folder, f"loop_{loop}_{case}.dat"))
+            gain = [loop_gain(v, i) for v, i in zip(tv, ti)]
+            peak = 20 * math.log10(max(abs(value) for value in gain))
+            if loop == "slow" and peak < MIN_SLOW_GAIN_DB:
+                raise MeasureError(f"slow loop gain peaks at {peak:.1f} dB, under {MIN_SLOW_GAIN_DB:g}: "
+                                   "not regulating")
+            figure(f"pm_{loop}_deg", phase_margin(freq, gain))
+            figure(f"peak_gain_{loop}_db", peak)
+        case += 1
 
 
 def bench_startup(folder, params):

@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
-BLOCKS = ("fvf", "sink", "gdrv", "pass", "ea")
+BLOCKS = ("fvf", "sink", "gdrv", "gdrv_low", "vbc", "pass", "ea")
 VCORE_HELD = 1.2
 VAMP_HELD = 0.45
 F_HELD = 0.35
@@ -373,7 +373,8 @@ def derive(folder, vdd, ibias):
         p[f"RG_{seg}"] = rg
         p[f"N_{seg}"] = full / interpolate(load[:, 0], diode, vsg_full)
     freq, (y_gl, y_gs, y_cl) = read_complex(out("pass_ac.dat"), 3)
-    _, (y_dl, y_ds) = read_complex(out("gate_ac.dat"), 2)
+    _, (y_dl,) = read_complex(out("gate_ac_large.dat"), 1)
+    _, (y_ds,) = read_complex(out("gate_ac_small.dat"), 1)
     omega = 2 * math.pi * freq
     p["CG_L"] = capacitance(-y_gl, omega) + capacitance(-y_dl, omega) + wires.get("PG_L", 0.0)
     p["CG_S"] = capacitance(-y_gs, omega) + capacitance(-y_ds, omega) + wires.get("PG_S", 0.0)
@@ -458,11 +459,11 @@ def fold_loads(folder, g_d_low, ibias=1e-7, pulled=2e-9):
     p["K_PG"], _ = high_pass(-v_bc_pg, 2 * math.pi * freq)
     # VBC's diodes carry the bias unit, and their slope sets how far VBC can
     # sag before they let go of it
-    drive = read_echoes(out("gdrv.log"))
+    held = read_echoes(out("vbc.log"))
     for key in ("held_vbc", "pulled_vbc"):
-        if key not in drive:
-            raise ModelError(f"gdrv.log has no {key}")
-    drop = drive["held_vbc"] - drive["pulled_vbc"]
+        if key not in held:
+            raise ModelError(f"vbc.log has no {key}")
+    drop = held["held_vbc"] - held["pulled_vbc"]
     if drop <= 0:
         raise ModelError(f"VBC rose by {-drop:g} V as current was drawn from it")
     # in the high range, where this is measured, VBC's diodes carry four units
@@ -537,14 +538,19 @@ def main():
                            header, netlist)
     transistor = start_ngspice(folder, step_deck)
 
+    # the block decks are independent: they run side by side, a thread each
+    started = []
     try:
         for block in BLOCKS:
             with open(os.path.join(DECKS, block + ".sp")) as handle:
                 deck = write_deck(folder, block, handle.read(), header, netlist)
-            finish_ngspice(start_ngspice(folder, deck))
+            started.append(start_ngspice(folder, deck))
+        for run in started:
+            finish_ngspice(run)
         params = derive(folder, vdd, ibias)
     except Exception:
-        transistor[0].kill()
+        for process, _, _ in [transistor] + started:
+            process.kill()
         raise
 
     write_params(os.path.join(folder, "gyrail_model_params.svh"), params,

@@ -9,6 +9,10 @@
 xdut VIN 0 VCORE VSNS VREF IBIAS EN BIAS_HI SEGL_EN SEGS_OFF VFB VFB VCORE gyrail
 * start the operating point from the regulating state; the loops also have a state with VAMP at ground
 .nodeset v(VCORE)=1.2 v(xdut.vamp)=0.45 v(VFB)=0.6
+* and the low range's fold, driver and pass gates: without them, gmin and source
+* stepping failed at slow_cold and ngspice's 10 us transient fallback left
+* VCORE at -0.44 V, from which the regulator started up again
+.nodeset v(xdut.f)=0.45 v(xdut.d)={vdd-0.9} v(xdut.xgdrv.ni)=0.7 v(xdut.pg_s)={vdd-0.6} v(xdut.pg_l)={vdd}
 ven ens 0 {vdd}
 ren ens EN 1k
 
@@ -30,7 +34,7 @@ xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 .control
 set num_threads=1
 save v(VCORE) v(VFB) v(VREF)
-tran 10n $&t_end 0 20n
+tran 10n $&t_end 0 100n
 wrdata vcore.dat v(VCORE)
 wrdata vfb.dat v(VFB)-v(VREF)
 echo t_up $&t_up > params.txt

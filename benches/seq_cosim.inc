@@ -15,6 +15,16 @@ aclk VCORE clk_d seq_clock
 .model seq_clock d_osc cntl_array=[-1 2] freq_array=[{seq_clk} {seq_clk}] duty_cycle=0.5
 + init_phase=180 rise_delay=1n fall_delay=1n
 
+* A breakpoint 50 ps after every rising clock edge, half the output delay
+* (delay=100p) of the decks' gyrail_seq_rtl. d_cosim cuts an analog step that
+* crosses an edge back to the edge plus a third of that delay; when the solver
+* then rejects the shorter step, it could retry at a time behind the one Icarus
+* had reached, and the run stopped with "time reversal in Icarus Shim VPI".
+* With the step ending here first, runs take steps of any length between edges.
+* The triangle's corners, repeated from 50 ps, are the breakpoints.
+vbrk brk VSS pwl(0 0 50p 0 {50p + 1/seq_clk} 1 {50p + 2/seq_clk} 0) r=50p
+rbrk brk VSS 1meg
+
 * input bridges
 ain [%vd(RST_N VSS) %vd(RANGE_REQ VSS)] [rst_n_d req_d] seq_in
 .model seq_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=50p fall_delay=50p

@@ -1,5 +1,5 @@
 * gyrail loop gains, fast loop broken at the pass drain and slow loop at VFB (Middlebrook double injection)
-.param cload=1n hirange=0 loadfrac=0 handover=0
+.param cload=1n cload2=0 cload3=0 hirange=0 loadfrac=0 handover=0
 * handover 1 holds bias high with the small segment alone (sequencer state 1/0/0),
 * handover 2 adds the large segment's driver (1/1/0); both in the low range's load
 
@@ -44,41 +44,83 @@ xcl VCORE 0 cap_cmim w={sqrt(cload/1.5e-15)*1u} l={sqrt(cload/1.5e-15)*1u}
 .option reltol=1e-4
 .include benches/operating_point.inc
 .csparam lowload={loadfrac > 0 ? (hirange + handover > 0.5 ? 0 : 1) : 0}
+.csparam cload={cload} cload2={cload2} cload3={cload3}
+
+* Each AC analysis solves the operating point again, and on the extracted core
+* that takes gmin stepping or a transient. The first pass (warm=0) solves it
+* once and hands every node's voltage to a second pass of this deck as a
+* .nodeset (benches/warm_start.py), which starts the four AC analyses' solves
+* from it: Newton then converges in a few iterations.
+.param warm=0
+.csparam warm={warm}
 .control
 set num_threads=1
+if warm < 0.5
 
-* Each AC analysis solves the operating point again. In the low range with load,
-* gmin and source stepping fail at slow_cold and cost more than the transient
-* that follows, so those cases skip them and fall back to a 0.5 ms transient in
-* place of operating_point.inc's 1 ms one. Every other case keeps
-* operating_point.inc's order, whose gmin stepping is faster than a transient.
+* In the low range with load, gmin and source stepping fail at slow_cold and
+* cost more than the transient that follows, so those cases skip them and fall
+* back to a 0.5 ms transient in place of operating_point.inc's 1 ms one. Every
+* other case keeps operating_point.inc's order, whose gmin stepping is faster
+* than a transient.
 if lowload > 0.5
   optran 0 0 0 0.2u 0.5m 0
 end
+op
+print all > op_nodes.txt
+shell python3 $ROOT/benches/warm_start.py op_nodes.txt warm.sp
+source warm.sp
 
-* fast loop
-alter @vinjf[acmag] = 1
-ac dec 20 1 10g
-let tv = -v(vpass)/v(vcore)
-alter @vinjf[acmag] = 0
-alter @iinjf[acmag] = 1
-ac dec 20 1 10g
-let iy = -i(vinjf)
-let ti = -(iy - 1)/iy
-let tv = ac1.tv
-wrdata loop_fast.dat real(tv) imag(tv) real(ti) imag(ti)
-alter @iinjf[acmag] = 0
+else
 
-* slow loop
-alter @vinjs[acmag] = 1
-ac dec 20 0.01 10g
-let tv = -v(fbx)/v(fbe)
-alter @vinjs[acmag] = 0
-alter @iinjs[acmag] = 1
-ac dec 20 0.01 10g
-let iy = -i(vinjs)
-let ti = -(iy - 1)/iy
-let tv = ac3.tv
-wrdata loop_slow.dat real(tv) imag(tv) real(ti) imag(ti)
+* The run's load capacitors: cload, and cload2 and cload3 where a row gives
+* them. None of them moves the operating point, so each starts from the same
+* nodesets; the Nth writes loop_fast_N.dat and loop_slow_N.dat.
+foreach case 1 2 3
+  if $case = 1
+    let cap = cload
+  end
+  if $case = 2
+    let cap = cload2
+  end
+  if $case = 3
+    let cap = cload3
+  end
+  if cap > 0
+    if $case > 1
+      alterparam cload = $&cap
+      reset
+    end
+
+    * fast loop
+    alter @vinjf[acmag] = 1
+    ac dec 20 1 10g
+    let tv = -v(vpass)/v(vcore)
+    set tvplot = $curplot
+    alter @vinjf[acmag] = 0
+    alter @iinjf[acmag] = 1
+    ac dec 20 1 10g
+    let iy = -i(vinjf)
+    let ti = -(iy - 1)/iy
+    let tv = {$tvplot}.tv
+    wrdata loop_fast_{$case}.dat real(tv) imag(tv) real(ti) imag(ti)
+    alter @iinjf[acmag] = 0
+
+    * slow loop
+    alter @vinjs[acmag] = 1
+    ac dec 20 0.01 10g
+    let tv = -v(fbx)/v(fbe)
+    set tvplot = $curplot
+    alter @vinjs[acmag] = 0
+    alter @iinjs[acmag] = 1
+    ac dec 20 0.01 10g
+    let iy = -i(vinjs)
+    let ti = -(iy - 1)/iy
+    let tv = {$tvplot}.tv
+    wrdata loop_slow_{$case}.dat real(tv) imag(tv) real(ti) imag(ti)
+    alter @iinjs[acmag] = 0
+  end
+end
+
+end
 .endc
 .end

@@ -373,12 +373,48 @@ class Files(unittest.TestCase):
         freqs = LoopGain.sweep(1, 1e10, 20)
         tv = LoopGain.two_pole(1000, 1e3, 3e6, freqs)
         rows = [(f, v.real, f, v.imag, f, 1e15, f, 0.0) for f, v in zip(freqs, tv)]
-        write(self.folder, "loop_fast.dat", rows)
-        write(self.folder, "loop_slow.dat", rows)
+        write(self.folder, "loop_fast_1.dat", rows)
+        write(self.folder, "loop_slow_1.dat", rows)
         code, figures = self.run_bench("stability")
         self.assertEqual(code, 0)
         expected = LoopGain().exact_margin(1000, 1e3, 3e6)
         self.assertAlmostEqual(figures["pm_fast_deg"], expected, delta=1)
+
+    def stability_lines(self):
+        out = io.StringIO()
+        os.environ["SIGNOFF_DIR"] = self.folder
+        try:
+            with redirect_stdout(out), redirect_stderr(io.StringIO()):
+                code = measure.main(["measure.py", "stability"])
+        finally:
+            del os.environ["SIGNOFF_DIR"]
+        return code, [(key, float(value)) for key, value in
+                      (line.split(" = ") for line in out.getvalue().splitlines())]
+
+    def test_stability_bench_prints_every_capacitor_in_its_order(self):
+        # a second pole at 3 MHz and at 30 MHz: about 18 and 63 deg, in the files' order both ways
+        freqs = LoopGain.sweep(1, 1e10, 20)
+        loops = {pole: [(f, v.real, f, v.imag, f, 1e15, f, 0.0) for f, v in
+                        zip(freqs, LoopGain.two_pole(1000, 1e3, pole, freqs))] for pole in (3e6, 3e7)}
+        for first, second in ((3e6, 3e7), (3e7, 3e6)):
+            for case, pole in ((1, first), (2, second)):
+                write(self.folder, f"loop_fast_{case}.dat", loops[pole])
+                write(self.folder, f"loop_slow_{case}.dat", loops[pole])
+            code, lines = self.stability_lines()
+            self.assertEqual(code, 0)
+            margins = [value for key, value in lines if key == "pm_fast_deg"]
+            self.assertEqual(len(margins), 2)
+            for margin, pole in zip(margins, (first, second)):
+                self.assertAlmostEqual(margin, LoopGain().exact_margin(1000, 1e3, pole), delta=1)
+
+    def test_stability_bench_fails_without_the_first_or_with_half_a_pair(self):
+        freqs = LoopGain.sweep(1, 1e10, 20)
+        rows = [(f, v.real, f, v.imag, f, 1e15, f, 0.0) for f, v in zip(freqs, LoopGain.two_pole(1000, 1e3, 3e6, freqs))]
+        self.assertEqual(self.run_bench("stability")[0], 1)
+        write(self.folder, "loop_fast_1.dat", rows)
+        write(self.folder, "loop_slow_1.dat", rows)
+        write(self.folder, "loop_fast_2.dat", rows)
+        self.assertEqual(self.run_bench("stability")[0], 1)
 
     def test_stability_bench_fails_a_dead_slow_loop(self):
         # a slow loop of 30 dB is not regulating, 50 dB is; the fast loop may have either
@@ -386,8 +422,8 @@ class Files(unittest.TestCase):
         for slow_gain, code in ((10 ** 1.5, 1), (10 ** 2.5, 0)):
             fast = LoopGain.two_pole(1000, 1e3, 3e6, freqs)
             slow = LoopGain.two_pole(slow_gain, 1e3, 3e6, freqs)
-            write(self.folder, "loop_fast.dat", [(f, v.real, f, v.imag, f, 1e15, f, 0.0) for f, v in zip(freqs, fast)])
-            write(self.folder, "loop_slow.dat", [(f, v.real, f, v.imag, f, 1e15, f, 0.0) for f, v in zip(freqs, slow)])
+            write(self.folder, "loop_fast_1.dat", [(f, v.real, f, v.imag, f, 1e15, f, 0.0) for f, v in zip(freqs, fast)])
+            write(self.folder, "loop_slow_1.dat", [(f, v.real, f, v.imag, f, 1e15, f, 0.0) for f, v in zip(freqs, slow)])
             self.assertEqual(self.run_bench("stability")[0], code)
 
 def write_raw(folder, name, names, points, title="Noise"):

@@ -152,7 +152,7 @@ class FoldLoads(unittest.TestCase):
         # PG_L's source moves it down, so VBC answers with the opposite sign
         with open(os.path.join(folder, "vbc_pg_ac.dat"), "w") as handle:
             handle.write(f"1e6 {-0.15 * sag.real:.12e} {-0.15 * sag.imag:.12e}\n")
-        with open(os.path.join(folder, "gdrv.log"), "w") as handle:
+        with open(os.path.join(folder, "vbc.log"), "w") as handle:
             handle.write(f"held_vbc = 0.9960\npulled_vbc = {0.9960 - pulled_drop}\n")
         with open(os.path.join(folder, "follower_ac.dat"), "w") as handle:
             handle.write(f"1e3 {follower} 0\n")
@@ -190,7 +190,7 @@ class FoldLoads(unittest.TestCase):
     def test_fold_loads_without_the_pulled_point_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             g_d = self.write_case(folder)
-            with open(os.path.join(folder, "gdrv.log"), "w") as handle:
+            with open(os.path.join(folder, "vbc.log"), "w") as handle:
                 handle.write("held_vbc = 0.9960\n")
             with self.assertRaises(model.ModelError):
                 model.fold_loads(folder, g_d)
