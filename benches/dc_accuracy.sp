@@ -26,10 +26,23 @@ xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 
 .option reltol=1e-4
 .include benches/operating_point.inc
+* Each operating point after a reset is solved anew, by gmin stepping or a
+* transient. The first pass (warm=0) solves the high range at no load first,
+* prints every node, then the low range's two loads; a second pass of this
+* deck (benches/warm_start.py) holds a .nodeset on every node of that high-range
+* point, from which its three loads' points converge in a few Newton steps.
+.param warm=0
+.csparam warm={warm}
 .control
 set num_threads=1
-echo "# case vcore vamp i_small i_large" > dc.txt
+if warm < 0.5
+
+alterparam hr=1
+reset
+op
+print all > op_nodes.txt
 alterparam hr=0
+echo "# case vcore vamp i_small i_large" > dc.txt
 foreach il 0 50u
   alterparam iload=$il
   reset
@@ -41,7 +54,7 @@ foreach il 0 50u
   * An operating point that ngspice reached only through its transient fallback
   * can stop short of regulation; settle it by a real transient then.
   if abs(v(VFB) - v(VREF)) > 3m
-    save v(VCORE) v(xdut.vamp) @n.xdut.xpass.xmps.nsg13_hv_pmos[ids] @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
+    save v(VCORE) v(VFB) v(VREF) v(xdut.vamp) @n.xdut.xpass.xmps.nsg13_hv_pmos[ids] @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
     tran 100n 400u 0 200n
     let last = length(v(VCORE)) - 1
     let vc = v(VCORE)[last]
@@ -51,6 +64,11 @@ foreach il 0 50u
   end
   echo "l$il $&vc $&va $&is $&ig" >> dc.txt
 end
+shell python3 $ROOT/benches/warm_start.py op_nodes.txt warm.sp 1
+source warm.sp
+
+else
+
 alterparam hr=1
 foreach il 0 50u 3m
   alterparam iload=$il
@@ -63,7 +81,7 @@ foreach il 0 50u 3m
   * An operating point that ngspice reached only through its transient fallback
   * can stop short of regulation; settle it by a real transient then.
   if abs(v(VFB) - v(VREF)) > 3m
-    save v(VCORE) v(xdut.vamp) @n.xdut.xpass.xmps.nsg13_hv_pmos[ids] @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
+    save v(VCORE) v(VFB) v(VREF) v(xdut.vamp) @n.xdut.xpass.xmps.nsg13_hv_pmos[ids] @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids]
     tran 100n 400u 0 200n
     let last = length(v(VCORE)) - 1
     let vc = v(VCORE)[last]
@@ -72,6 +90,8 @@ foreach il 0 50u 3m
     let ig = @n.xdut.xpass.xmplg.nsg13_hv_pmos[ids][last]
   end
   echo "h$il $&vc $&va $&is $&ig" >> dc.txt
+end
+
 end
 .endc
 .end

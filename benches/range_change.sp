@@ -26,6 +26,9 @@ ren ens EN 1k
 vrst rst_n 0 pwl(0 0 2u 0 2.01u 1.2)
 vreq req 0 pwl(0 0 {t_up} 0 {t_up + 10n} 1.2 {t_down} 1.2 {t_down + 10n} 0)
 xseq VCORE 0 rst_n req BIAS_HI SEGL_EN SEGS_OFF ACK gyrail_seq_cosim
+* breakpoints over the 300 cycles of each change and 20 more
+xbkup seq_breakpoints t0={t_up} cycles=320
+xbkdn seq_breakpoints t0={t_down} cycles=320
 
 iload VCORE 0 50u
 xcl VCORE 0 cap_cmim w=816.5u l=816.5u

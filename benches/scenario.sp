@@ -16,6 +16,9 @@ ren ens EN 1k
 vrst rst_n 0 pwl(0 0 400u 0 400.01u 1.2)
 vreq req 0 pwl(0 0 550u 0 550.01u 1.2 880u 1.2 880.01u 0)
 xseq VCORE 0 rst_n req BIAS_HI SEGL_EN SEGS_OFF ACK gyrail_seq_cosim
+* breakpoints over the 300 cycles of each range change and 20 more
+xbkup seq_breakpoints t0=550u cycles=320
+xbkdn seq_breakpoints t0=880u cycles=320
 
 * core current: none before VCORE is up, sleep, wake to 50 uA, active steps in
 * the high range, back to sleep
@@ -33,8 +36,8 @@ xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 set num_threads=1
 save v(VCORE) v(VFB) v(VREF)
 alter @vsup[pwl] = [ 0 0 5u $&vdd_battery 1 $&vdd_battery ]
-* Steps of at most 100 ns; the clock edges and the load's and the sequencer's
-* edges cut them shorter. Against 10 ns, VCORE moved by at most 0.2 mV over
+* Steps of at most 100 ns; the load's and the sequencer's edges and the
+* breakpoints cut them shorter. Against 10 ns, VCORE moved by at most 0.2 mV over
 * the first 150 us at typical.
 tran 10n 1060u 0 100n
 wrdata vcore.dat v(VCORE)

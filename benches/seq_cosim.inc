@@ -15,16 +15,6 @@ aclk VCORE clk_d seq_clock
 .model seq_clock d_osc cntl_array=[-1 2] freq_array=[{seq_clk} {seq_clk}] duty_cycle=0.5
 + init_phase=180 rise_delay=1n fall_delay=1n
 
-* A breakpoint 50 ps after every rising clock edge, half the output delay
-* (delay=100p) of the decks' gyrail_seq_rtl. d_cosim cuts an analog step that
-* crosses an edge back to the edge plus a third of that delay; when the solver
-* then rejects the shorter step, it could retry at a time behind the one Icarus
-* had reached, and the run stopped with "time reversal in Icarus Shim VPI".
-* With the step ending here first, runs take steps of any length between edges.
-* The triangle's corners, repeated from 50 ps, are the breakpoints.
-vbrk brk VSS pwl(0 0 50p 0 {50p + 1/seq_clk} 1 {50p + 2/seq_clk} 0) r=50p
-rbrk brk VSS 1meg
-
 * input bridges
 ain [%vd(RST_N VSS) %vd(RANGE_REQ VSS)] [rst_n_d req_d] seq_in
 .model seq_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=50p fall_delay=50p
@@ -53,3 +43,18 @@ xp1 mid IN VCORE VCORE sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p p
 xn2 OUT mid VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xp2 OUT mid VCORE VCORE sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 .ends
+
+* Breakpoints 50 ps after each rising clock edge, half the output delay
+* (delay=100p) of the decks' gyrail_seq_rtl, for CYCLES clock cycles from T0,
+* an edge. d_cosim cuts an analog step that crosses an edge back to the edge
+* plus a third of that delay; when the solver then rejected the shorter step,
+* it could retry at a time behind the one Icarus had reached, and the run
+* stopped with "time reversal in Icarus Shim VPI". With a step ending here
+* first, it does not. A deck places them over the sequencer's work after each
+* request: at every edge of a 20 MHz run they more than tripled its time steps.
+* The pulse's corners are the breakpoints: each rise starts at an edge + 50 ps.
+.subckt seq_breakpoints t0=0 cycles=1
+vbk bk 0 pulse(0 1 {t0 + 50p} {0.5/seq_clk - 1p} {0.5/seq_clk - 1p} 2p {1/seq_clk} {cycles})
+rbk bk 0 1meg
+.ends
+

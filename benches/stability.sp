@@ -48,9 +48,12 @@ xcl VCORE 0 cap_cmim w={sqrt(cload/1.5e-15)*1u} l={sqrt(cload/1.5e-15)*1u}
 
 * Each AC analysis solves the operating point again, and on the extracted core
 * that takes gmin stepping or a transient. The first pass (warm=0) solves it
-* once and hands every node's voltage to a second pass of this deck as a
-* .nodeset (benches/warm_start.py), which starts the four AC analyses' solves
-* from it: Newton then converges in a few iterations.
+* once and hands every node's voltage to a later pass of this deck as a
+* .nodeset (benches/warm_start.py); from those, Newton converges in a few
+* iterations. In the low range with load, the first pass's point is the end of
+* a transient, from which the direct iteration still fails, so a pass with
+* warm=1 solves it as DC by gmin stepping from those nodesets and hands that
+* on. The pass with warm=2 runs the analyses.
 .param warm=0
 .csparam warm={warm}
 .control
@@ -67,8 +70,17 @@ if lowload > 0.5
 end
 op
 print all > op_nodes.txt
-shell python3 $ROOT/benches/warm_start.py op_nodes.txt warm.sp
+let next = 2 - lowload
+shell python3 $ROOT/benches/warm_start.py op_nodes.txt warm.sp $&next
 source warm.sp
+
+else
+if warm < 1.5
+
+op
+print all > op_nodes_dc.txt
+shell python3 $ROOT/benches/warm_start.py op_nodes_dc.txt warm_dc.sp 2
+source warm_dc.sp
 
 else
 
@@ -121,6 +133,7 @@ foreach case 1 2 3
   end
 end
 
+end
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Second pass of a deck, started from the first pass's operating point.
+"""A later pass of a deck, started from an earlier pass's operating point.
 
 ngspice solves the operating point again before every AC analysis, and on the
 extracted core that solve needs gmin stepping or a transient (seconds to
@@ -8,16 +8,17 @@ few iterations. A deck that holds the line `.param warm=0` solves the point
 once, prints every node with `print all > FILE` and runs, through ngspice's
 `shell`,
 
-    python3 benches/warm_start.py OPFILE OUT [DECK]
+    python3 benches/warm_start.py OPFILE OUT PASS [DECK]
 
-which writes OUT: the same deck with `.param warm=1` and a .nodeset for every
-node. The deck then `source`s OUT, whose control section does the analyses.
+which writes OUT: the deck with `.param warm=PASS` in place of `.param warm=0`
+and a .nodeset for every node. The deck then `source`s OUT, whose control
+section does what its pass number asks.
 
 Without DECK, the deck is the one *.sp file in the current folder that holds
 `.param warm=0` (signoff runs each deck in a folder of its own, under a name of
-its choosing). Exits non-zero, writing no
-OUT, when the deck or the operating point is missing or garbled; the deck's
-`source OUT` then fails, and so does its run.
+its choosing). Exits non-zero, writing no OUT, when the deck or the operating
+point is missing or garbled; the deck's `source OUT` then fails, and so does
+its run.
 """
 import glob
 import re
@@ -69,26 +70,40 @@ def node_voltages(path):
     return voltages
 
 
-def second_pass(deck_text, voltages):
-    """The deck with the marker turned to warm=1 and a .nodeset a node."""
+def later_pass(deck_text, voltages, number):
+    """The deck with the marker turned to warm=NUMBER and a .nodeset a node."""
+    if number < 1:
+        raise WarmError(f"pass {number}: a later pass is numbered from 1")
     lines = deck_text.split("\n")
     marks = [i for i, line in enumerate(lines) if line.strip() == MARKER]
     if len(marks) != 1:
         raise WarmError(f"{len(marks)} lines hold '{MARKER}', expected one")
     nodesets = [f".nodeset v({name})={value:.10e}" for name, value in voltages.items()]
-    lines[marks[0]:marks[0] + 1] = [".param warm=1"] + nodesets
+    lines[marks[0]:marks[0] + 1] = [f".param warm={number}"] + nodesets
     return "\n".join(lines)
 
 
+def pass_number(text):
+    """PASS as ngspice prints a vector's value: 2, 2.0 or 2.000000e+00."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise WarmError(f"pass '{text}' is not a number")
+    if value != int(value):
+        raise WarmError(f"pass '{text}' is not a whole number")
+    return int(value)
+
+
 def main(argv):
-    if len(argv) not in (3, 4):
-        print("usage: warm_start.py OPFILE OUT [DECK]", file=sys.stderr)
+    if len(argv) not in (4, 5):
+        print("usage: warm_start.py OPFILE OUT PASS [DECK]", file=sys.stderr)
         return 2
     opfile, out = argv[1:3]
     try:
-        deck = argv[3] if len(argv) == 4 else find_deck()
+        number = pass_number(argv[3])
+        deck = argv[4] if len(argv) == 5 else find_deck()
         with open(deck) as handle:
-            text = second_pass(handle.read(), node_voltages(opfile))
+            text = later_pass(handle.read(), node_voltages(opfile), number)
     except OSError as error:
         print(f"warm_start: {error}", file=sys.stderr)
         return 1

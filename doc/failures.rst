@@ -555,8 +555,11 @@ where a 0.5 ms transient takes about 80 s (slow_cold, high range, full load,
 scratch runs), but in the low range with load at slow_cold gmin stepping fails
 and left every node at NaN, so that the transient that followed failed too
 (350 s). The deck now skips gmin and source stepping only in the low range with
-load. Nodesets on every node from a solved operating point, or gmin at 1 pS,
-did not make the direct iteration converge.
+load. The deck now solves the operating point once and starts its AC analyses
+from a .nodeset on every node of that solution (see "CI over its time limit"
+below): the direct iteration then converges, except in the low range with load,
+where each analysis still needs gmin stepping. gmin at 1 pS did not make the
+first solve converge.
 
 Low range at -40 C and 3.3 V
 ----------------------------
@@ -686,10 +689,58 @@ its steps. Under ``signoff sim`` the 1 MHz case at slow_cold shows the same
 two errors within about four minutes, at the same times, so it can be tried
 quickly. With the output bridges' edges at 10 ns instead of 1 ns, with
 d_cosim's delay at 1 ns instead of 100 ps, and with trtol=1, the same two
-errors came back at 33 us. With the step ceiling at 5 ns instead of 20 ns no
-error had been printed after 11 minutes, but the run was not finished, so it
-is not known whether it got past 33 us. range_change_1mhz, met at typical and
-fast_hot, stays on the pending list until a bench runs clean at slow_cold.
+errors came back at 33 us.
+
+Cause: d_cosim cuts an analog step that crosses a clock edge back to the edge
+plus a third of its output delay; when the solver then rejects that shorter
+step, it can retry at a time behind the one Icarus has reached. Fix: a
+breakpoint 50 ps, half the output delay, after every rising clock edge, so
+that a step ends there first. With one at every edge of the run the 1 MHz case
+at slow_cold ran to its end with no error under ``signoff sim``, with steps of
+up to 100 ns in place of 20 ns, but a 20 MHz run took more than three times the
+time steps (3819 against 1118 over its first 40 us at slow_cold): ngspice
+otherwise steps across the clock's edges. The breakpoints now run over the 300
+cycles of each range change and 20 more (seq_breakpoints in
+benches/seq_cosim.inc, a pulse train of that many cycles), in the range change
+and in the scenario. That first run showed a second fault: gmin and source stepping
+failed, and ngspice's 10 us transient fallback left VCORE at -0.44 V, from
+which the regulator started up again before the request (the measure stops
+such a run: "VFB is -1246.81 mV off VREF before the first event"). Nodesets on
+F, D, NI and both pass gates give the operating point directly (VCORE
+1.20001 V at slow_cold).
+
+CI over its time limit
+----------------------
+
+The CI run of commit cdaa6cd did not finish within CI's 7200 s: the CI run of
+ddf1359 had taken 129 minutes, 955 CPU minutes of simulation. Where the time
+went: the stability deck's 222 runs (376 CPU minutes), each solving its
+operating point four times, once for each AC analysis, by gmin stepping or a
+transient of up to 1 ms; the model's gate-driver deck, seven copies of the bias
+and driver solved together in every analysis, 46 minutes at slow_cold; the
+scenario's 1060 us and the range change's 300 and 870 us in steps of at most
+10 and 20 ns. Fixes:
+
+- The stability deck solves the operating point once, writes every node with
+  ``print all`` and sources a second pass of itself with a .nodeset on each
+  node (benches/warm_start.py); its AC analyses then converge in a few Newton
+  steps. The 74 cases at typical gave the same margins to the printed digit,
+  except three low-range cases with load, whose transient operating point
+  differs by up to 0.16 deg.
+- The load capacitor does not move the operating point, so one run of the
+  project's own stability rows serves two or three capacitors (cload, cload2,
+  cload3), each after a reset from the same nodesets: 38 runs a corner in
+  place of 74, with the same 74 cases' margins at typical.
+- The model's gate-driver deck is three decks (high range, low range and
+  hand-over, VBC's loads), and the block decks run side by side: the model at
+  slow_cold took 21 minutes in place of 52, at typical 9 in place of 12. The
+  parameters at typical moved by up to 0.7% (the gate and VBC capacitances and
+  K_BC: the operating points of a smaller deck converge to other digits within
+  reltol) and were regenerated; the model's figures at typical are unchanged
+  (undershoot 84.51 mV, agreement 7.837%).
+- The scenario and the range change take steps of up to 100 ns; the clock's
+  edges cut them shorter. Against 10 ns, the scenario's VCORE moved by at most
+  0.2 mV over its first 150 us at typical, and the run took a third of the time.
 
 Tool faults met
 ---------------

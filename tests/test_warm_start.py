@@ -35,41 +35,57 @@ class WarmStart(unittest.TestCase):
         volts = warm_start.node_voltages(os.path.join(folder, "op.txt"))
         self.assertEqual(volts, {"a": 1.0, "xdut.ni": 0.703125, "vcore": -0.015})
 
-    def test_second_pass_turns_the_marker_and_keeps_the_sign(self):
-        text = warm_start.second_pass(DECK, {"vcore": -0.015, "a": 1.0})
+    def test_later_pass_turns_the_marker_and_keeps_the_sign(self):
+        text = warm_start.later_pass(DECK, {"vcore": -0.015, "a": 1.0}, 2)
         self.assertNotIn(".param warm=0", text)
-        self.assertIn(".param warm=1\n.nodeset v(vcore)=-1.5000000000e-02\n.nodeset v(a)=1.0000000000e+00\n", text)
+        self.assertIn(".param warm=2\n.nodeset v(vcore)=-1.5000000000e-02\n.nodeset v(a)=1.0000000000e+00\n", text)
         self.assertIn("v1 a 0 1", text)
+
+    def test_pass_number_as_ngspice_prints_it(self):
+        for text, number in (("1", 1), ("2.0", 2), ("2.000000e+00", 2)):
+            self.assertEqual(warm_start.pass_number(text), number)
+        for text in ("1.5", "two", ""):
+            with self.assertRaises(warm_start.WarmError):
+                warm_start.pass_number(text)
+        with self.assertRaises(warm_start.WarmError):
+            warm_start.later_pass(DECK, {"a": 1.0}, 0)
 
     def test_script_writes_the_second_pass_of_the_one_marked_deck(self):
         folder = self.folder({"run.sp": DECK, "other.sp": "* no marker\n.end\n", "op.txt": OP})
-        result = self.run_script(folder, "op.txt", "warm.sp")
+        result = self.run_script(folder, "op.txt", "warm.sp", "1")
         self.assertEqual(result.returncode, 0, result.stderr)
         with open(os.path.join(folder, "warm.sp")) as handle:
             text = handle.read()
+        self.assertIn(".param warm=1\n", text)
         self.assertIn(".nodeset v(xdut.ni)=7.0312500000e-01", text)
         self.assertNotIn("#bi", text)
 
     def test_named_deck(self):
         folder = self.folder({"gdrv.sp": DECK, "run.sp": DECK, "op.txt": OP})
-        self.assertEqual(self.run_script(folder, "op.txt", "warm.sp", "gdrv.sp").returncode, 0)
+        self.assertEqual(self.run_script(folder, "op.txt", "warm.sp", "1", "gdrv.sp").returncode, 0)
 
     def test_two_marked_decks_fail(self):
         folder = self.folder({"a.sp": DECK, "b.sp": DECK, "op.txt": OP})
-        result = self.run_script(folder, "op.txt", "warm.sp")
+        result = self.run_script(folder, "op.txt", "warm.sp", "1")
         self.assertNotEqual(result.returncode, 0)
         self.assertFalse(os.path.exists(os.path.join(folder, "warm.sp")))
 
     def test_missing_or_garbled_operating_point_fails(self):
         folder = self.folder({"run.sp": DECK, "bad.txt": "a = 1.0\nxdut.ni = nan volts\n", "empty.txt": "\n"})
         for opfile in ("missing.txt", "bad.txt", "empty.txt"):
-            result = self.run_script(folder, opfile, "warm.sp")
+            result = self.run_script(folder, opfile, "warm.sp", "1")
             self.assertNotEqual(result.returncode, 0, opfile)
             self.assertFalse(os.path.exists(os.path.join(folder, "warm.sp")), opfile)
 
+    def test_a_pass_that_is_no_whole_number_fails(self):
+        folder = self.folder({"run.sp": DECK, "op.txt": OP})
+        for number in ("0", "1.5", "x"):
+            self.assertNotEqual(self.run_script(folder, "op.txt", "warm.sp", number).returncode, 0, number)
+            self.assertFalse(os.path.exists(os.path.join(folder, "warm.sp")), number)
+
     def test_missing_named_deck_fails(self):
         folder = self.folder({"op.txt": OP})
-        self.assertNotEqual(self.run_script(folder, "op.txt", "warm.sp", "gdrv.sp").returncode, 0)
+        self.assertNotEqual(self.run_script(folder, "op.txt", "warm.sp", "1", "gdrv.sp").returncode, 0)
 
 
 if __name__ == "__main__":
