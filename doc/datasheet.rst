@@ -8,7 +8,7 @@ the core asks.
 
 Each figure names the run that made it and its view:
 
-- **CI** is ``bash .ci/run`` on commit ddf1359 (2026-12-26) in a fresh clone:
+- **CI** is ``bash .ci/run`` on commit ac1486b (2026-12-26) in a fresh clone:
   every row at its corners, on the cells of this commit.
 - **SIM** is ``signoff sim signoff/gyrail.toml BENCH``, one bench at a time,
   on the same cells unless the figure says otherwise.
@@ -135,21 +135,17 @@ A range change at 50 uA, climb and descent, with the sequencer in the loop:
      - view, run
    * - 20 MHz
      - 65.7 mV
-     - no value (63.3 mV, SIM)
+     - 63.2 mV
      - 83.2 mV
      - extracted core, CI
    * - 1 MHz
-     - 41.9 mV
-     - no value (38.9 mV, SIM)
-     - 51.4 mV
+     - 42.0 mV
+     - 38.9 mV
+     - 51.5 mV
      - extracted core, CI
 
-The specification allows 60 mV. At 1 MHz the range change holds it at typical
-and fast_hot; at 20 MHz it misses, and both rows are pending. At slow_cold the
-CI run has no value: ngspice printed two time-reversal errors of the
-co-simulation just after the request, and signoff rejects such a run. The SIM
-figures in brackets come from the same decks on the layout one commit earlier,
-with the hand-over bank drawn among the drivers, which printed no error. On the climb VCORE jumps
+The specification allows 60 mV. At 1 MHz the range change holds it at every
+corner; at 20 MHz it misses at every corner, and that row is pending. On the climb VCORE jumps
 when SEGL_EN rises and I1 comes back to IF; on the descent it falls about
 55 mV (typical) when the low range takes over at 50 uA. Both are the step
 between the ranges: in the low range at 50 uA the small driver takes about half
@@ -170,7 +166,7 @@ asks for the high range again.
 .. image:: plots/startup.png
 
 The scenario (enable, sleep load, range up, active load steps, range down,
-with the sequencer) keeps VCORE within 22.5 to 29.6 mV of 1.2 V over the three
+with the sequencer) keeps VCORE within 22.4 to 29.6 mV of 1.2 V over the three
 corners (CI, function_corners); the plot is its typical run.
 
 .. image:: plots/scenario.png
@@ -194,7 +190,7 @@ Worst phase margins, extracted core (CI, every case of the stability rows):
      - 77.0 deg (high range, full load, slow_cold)
    * - 4.7 nF
      - 52.5 deg (high range, no load, tt at 2.0 V and -40 C)
-     - 70.6 deg (low range, full load, ff at 2.0 V and -40 C)
+     - 70.5 deg (low range, full load, ff at 2.0 V and -40 C)
 
 The fast loop is opened at the pass device's drain, which every fast path from
 VCORE back to the pass gate goes through, and the slow loop between VFBE and
@@ -322,9 +318,9 @@ own corner (CI, model bench):
      - 91.7 mV
      - 7.8%
    * - slow_cold
-     - 97.5 mV
+     - 97.7 mV
      - 106.8 mV
-     - 8.7%
+     - 8.6%
    * - fast_hot
      - 100.7 mV
      - 109.2 mV
@@ -368,6 +364,5 @@ decoupling (about 0.67 mm2 of cap_cmim) is the chip's, outside the macro.
 .. image:: plots/layout_gyrail_ea.png
 .. image:: plots/layout_gyrail_gdrv.png
 
-The curves are drawn by ``scripts/plots.py`` from the CI run's waveforms (the
-range change without the slow_cold runs, which have no value) and the DS run's
-noise spectra, and the layout pictures by ``make layout-plots``.
+The curves are drawn by ``scripts/plots.py`` from the CI run's waveforms and the
+DS run's noise spectra, and the layout pictures by ``make layout-plots``.

@@ -231,10 +231,9 @@ that the README names.
        charge no longer pulls VBN and the unit's IF; the banks still switch as
        in the first cut. ``benches/range_change.sp`` takes the clock as a
        parameter.
-     - Schematic: ``range_change`` (20 MHz) 51.2, 57.8 and 51.6 mV and
-       ``range_change_1mhz`` 47.1, 43.3 and 48.6 mV at typical, slow_cold and
-       fast_hot. Extracted core: 71.3 and 71.8 mV at slow_cold, over the 60 mV
-       limit, so both rows are pending (doc/failures.rst, two attempts).
+     - Extracted core (CI of ac1486b): ``range_change_1mhz`` 42.0, 38.9 and
+       51.5 mV at typical, slow_cold and fast_hot, met; ``range_change`` at
+       20 MHz pending (R6).
    * - C4
      - The descent ends 300 edges after RANGE_ACK falls; a core that stops CLK
        then leaves the high range on in sleep.
@@ -336,9 +335,9 @@ that the README names.
        not changed. A 4-unit small-driver bank, on only in state 1/0/0, keeps
        I1 there. The remaining excursion is the step between the ranges
        (vsg_step), the low range's I1 loss at 50 uA (doc/failures.rst).
-     - ``range_change`` pending: 65.7 mV at typical, 83.2 at fast_hot (CI of
-       ddf1359); ``range_change_1mhz`` 41.9 and 51.4 mV there; both without a
-       value at slow_cold (co-simulation error, doc/failures.rst).
+     - ``range_change`` pending: 65.7, 63.2 and 83.2 mV at typical, slow_cold
+       and fast_hot (CI of ac1486b); ``range_change_1mhz`` met, 38.9 to
+       51.5 mV.
    * - V4
      - A threshold-tracking cascode bias did not hold MND_L's drain at 0.4 V.
      - finding
@@ -443,15 +442,18 @@ from their schematics.
      - 5 pF from VBP and from VBPC to VIN in the amplifier; a small-driver bank
        for state 1/0/0. The step between the ranges (vsg_step) is not removed
        (doc/failures.rst).
-     - ``range_change`` (CI of ddf1359): 65.7 mV at typical, 83.2 mV at
-       fast_hot at 20 MHz; 41.9 and 51.4 mV at 1 MHz; no value at slow_cold.
-       Both rows stay on signoff/pending.
+     - ``range_change`` (CI of ac1486b): 65.7, 63.2 and 83.2 mV at typical,
+       slow_cold and fast_hot at 20 MHz, pending; ``range_change_1mhz`` 42.0,
+       38.9 and 51.5 mV at 1 MHz, met.
    * - R7
      - range_change at typical and 20 MHz stops with d_cosim's "time reversal
        in Icarus Shim VPI".
      - blocks range_change at typical
-     - Not built yet (with R6).
-     - signoff/pending (range_change).
+     - A breakpoint 50 ps after each rising clock edge over each range change
+       (seq_breakpoints, benches/seq_cosim.inc); nodesets on F, D, NI and the
+       pass gates for the range change's operating point.
+     - ``range_change`` and ``range_change_1mhz`` (CI of ac1486b): every run
+       at every corner ends without a co-simulation error.
    * - R8
      - A 0.1 to 3 mA step with a 10 ns edge: 95 to 147 mV, because CC set the
        fast crossover near 3 MHz.
@@ -540,5 +542,5 @@ Findings after the drawn core's sign-off
      - blocks pm_fast
      - CC 38 pF through rppd, MPD_L 1:20, bleeds, cascoded small driver with
        a bank for state 1/0/0.
-     - ``stability`` (CI of ddf1359, 222 cases): 45.1 deg worst (state 1/1/0,
+     - ``stability`` (CI of ac1486b, 222 cases): 45.1 deg worst (state 1/1/0,
        1 nF, slow_cold).

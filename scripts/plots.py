@@ -86,7 +86,7 @@ def loop_gain(folder):
     for run, label in (("typical_cload_4.7e-09_hirange_1_loadfrac_1", "4.7 nF, 3 mA"),
                        ("typical_cload_1e-10_hirange_1_loadfrac_1", "100 pF, 3 mA"),
                        ("typical_cload_1e-10_hirange_0_loadfrac_0", "100 pF, low range, no load")):
-        freq, tv, ti = measure.read_loop(os.path.join(folder, "spec", "stability", run, "loop_fast.dat"))
+        freq, tv, ti = measure.read_loop(os.path.join(folder, "spec", "stability", run, "loop_fast_1.dat"))
         gain = [measure.loop_gain(v, i) for v, i in zip(tv, ti)]
         magnitude.semilogx(freq, [20 * math.log10(abs(g)) for g in gain], label=label)
         phase.semilogx(freq, measure.unwrapped_phase(gain), label=label)
@@ -101,11 +101,7 @@ def range_change(folder):
     figure, axes = plt.subplots(figsize=(7, 3))
     runs = (("typical", "typical, CLK 20 MHz"), ("typical_seq_clk_1000000.0", "typical, CLK 1 MHz"),
             ("slow_cold", "slow_cold, CLK 20 MHz"), ("fast_hot", "fast_hot, CLK 20 MHz"))
-    present = [(run, label) for run, label in runs
-               if os.path.exists(os.path.join(folder, "spec", "range_change", run, "vcore.dat"))]
-    if not present:
-        raise SystemExit(f"plots: no range_change run in {folder}")
-    for run, label in present:
+    for run, label in runs:
         times, vcore = wave(folder, "range_change", run)
         axes.plot([t * 1e6 for t in times], vcore, linewidth=0.8, label=label)
     axes.axhspan(1.14, 1.26, color="0.92")

@@ -178,20 +178,12 @@ across frequency) run on the model alone and are kept in doc/model_records.rst.
 
 ## Results
 
-`bash .ci/run` in a fresh clone of commit ddf1359 beside ../shared, with an
-empty HOME, exited 2 after 129 minutes on 8 cores. The 132 unit tests, the
-layout rules and the five block configurations passed (SIGNOFF PASS); the top
-configuration ended SIGNOFF FAIL on one item: range_change_1mhz at slow_cold
-gave no value, because ngspice printed two "time reversal in Icarus Shim VPI"
-errors just after the request reached the sequencer (doc/failures.rst). That
-row had been taken off the pending list on a scratch run of the same deck one
-layout earlier, which printed no error and read 38.9 mV. It is back on the
-list in commit d0acaae, after which every failure of that run is under a
-pending row; CI has not been run again since. range_change at slow_cold met the
-same error; it was already pending. Every other row is met, or missed and pending (vsg_step,
-range_change). The table below is `scripts/results.py` on that run; the two
-range-change lines are filled in by hand from its runs at typical and fast_hot,
-because the script shows no figure for a row with a run that gave none.
+`bash .ci/run` in a fresh clone of commit ac1486b beside ../shared, with an
+empty HOME, exited 0 after 83 minutes on 8 cores. The 143 unit tests and the
+layout rules passed; the top configuration ended SIGNOFF OPEN (every failure
+is under a pending row: range_change and vsg_step, both missed) with the three
+planted faults caught, and the five block configurations ended SIGNOFF PASS.
+The table below is `scripts/results.py` on that run.
 
 Every bench simulates the extracted netlists of the five drawn blocks with the
 schematic pass segments, divider and level shifters ("extracted core"; signoff
@@ -200,7 +192,7 @@ labels such runs "schematic" because three blocks are not drawn).
 | row | limit | typical | worst | where | view | status |
 |---|---|---|---|---|---|---|
 | function_typical | >= 1.14 and <= 1.26 V | 1.2 V | 1.20001 V | typical | extracted core, schematic pass, divider and level shifters | met |
-| function_corners | <= 60 mV | 22.95 mV | 29.6096 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
+| function_corners | <= 60 mV | 22.91 mV | 29.5965 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
 | startup_wake | <= 500 us | 212.8 us | 231.98 us | fast_hot | extracted core, schematic pass, divider and level shifters | met |
 | vcore_min | >= 1.14 V | 1.2 to 1.2 V | 1.19994 V | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
 | vcore_max | <= 1.26 V | 1.2 to 1.2 V | 1.20038 V | fast_hot vdd=3.3 | extracted core, schematic pass, divider and level shifters | met |
@@ -210,66 +202,70 @@ labels such runs "schematic" because three blocks are not drawn).
 | iq_high | <= 60 uA | 58.59 uA | 58.5939 uA | typical | extracted core, schematic pass, divider and level shifters | met |
 | undershoot_high | <= 150 mV | 91.7 mV | 109.2 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
 | undershoot_low | <= 75 mV | 48.51 mV | 58.9716 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
-| pm_fast | >= 45 deg | 50.81 to 88.21 deg | 49.1599 deg | fast_hot cload=1e-10 hirange=1 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow | >= 45 deg | 74.55 to 82.42 deg | 71.8975 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
-| range_change | <= 60 mV | 65.75 mV | 83.22 mV | fast_hot; no value at slow_cold | extracted core, schematic pass, divider and level shifters | missed, pending |
-| model_agreement | <= 25 % | 7.837 % | 8.725 % | slow_cold | model against the extracted core | met |
+| pm_fast | >= 45 deg | 50.81 to 88.12 deg | 49.1599 deg | fast_hot cload=1e-10 hirange=1 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow | >= 45 deg | 74.51 to 82.42 deg | 71.8088 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
+| range_change | <= 60 mV | 65.69 mV | 83.1555 mV | fast_hot | extracted core, schematic pass, divider and level shifters | missed, pending |
+| model_agreement | <= 25 % | 7.837 % | 8.558 % | slow_cold | model against the extracted core | met |
 | seq_bench | <= 0  | 0  | 0 | typical | RTL and routed netlist in Icarus, around the model | met |
 | seq_reset | <= 0  | 0  | 0 | typical | RTL and routed netlist in Icarus, around the model | met |
 | flow_route | <= 0  | 0  | 0 | typical | routed layout, OpenROAD | met |
 | flow_setup | >= 0 ns | 18.47 ns | 18.47177 ns | typical | routed layout, OpenROAD | met |
 | flow_hold | >= 0 ns | 0.1303 ns | 0.130278 ns | typical | routed layout, OpenROAD | met |
-| vsg_step | <= 20 mV | 74.58 mV | 89.176 mV | fast_hot | extracted core, schematic pass, divider and level shifters | missed, pending |
-| pm_fast_midload | >= 45 deg | 48.26 to 79.35 deg | 46.2405 deg | fast_hot cload=1e-10 hirange=1 loadfrac=0.3 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow_midload | >= 45 deg | 77.48 to 82.4 deg | 75.9959 deg | slow_cold cload=4.7e-09 hirange=0 loadfrac=0.3 | extracted core, schematic pass, divider and level shifters | met |
-| pm_fast_handover | >= 45 deg | 50.02 to 91.97 deg | 45.1087 deg | slow_cold cload=1e-09 handover=2 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow_handover | >= 45 deg | 79.29 to 87.18 deg | 77.1513 deg | slow_cold cload=4.7e-09 handover=2 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
-| pm_fast_product | >= 45 deg | 57.77 to 83.06 deg | 47.203 deg | slow_cold cload=1e-09 hirange=1 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow_product | >= 45 deg | 79.48 to 81.33 deg | 77.022 deg | slow_cold cload=1e-09 hirange=1 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
+| range_change_1mhz | <= 60 mV | 41.97 mV | 51.4552 mV | fast_hot seq_clk=1000000.0 | extracted core, schematic pass, divider and level shifters | met |
 | ringing_100p | <= 2 mV | 8e-07 to 0.05363 mV | 0.0838487 mV | fast_hot hirange=0 | extracted core, schematic pass, divider and level shifters | met |
-| range_change_1mhz | <= 60 mV | 41.95 mV | 51.45 mV | fast_hot; no value at slow_cold | extracted core, schematic pass, divider and level shifters | no value at slow_cold |
 | windup | <= 1.32 V | 1.2 to 1.206 V | 1.20643 V | fast_hot hirange=0 | extracted core, schematic pass, divider and level shifters | met |
 | line_step_min | >= 1.14 V | 1.145 to 1.179 V | 1.14534 V | typical hirange=1 | extracted core, schematic pass, divider and level shifters | met |
 | line_step_max | <= 1.26 V | 1.222 to 1.228 V | 1.24 V | slow_cold hirange=1 | extracted core, schematic pass, divider and level shifters | met |
 | line_dip_min | >= 1.14 V | 1.162 to 1.194 V | 1.16157 V | typical hirange=1 | extracted core, schematic pass, divider and level shifters | met |
 | line_dip_max | <= 1.26 V | 1.206 to 1.239 V | 1.23865 V | typical hirange=1 | extracted core, schematic pass, divider and level shifters | met |
 | undershoot_recovery | <= 10 mV | 3.278 mV | 4.15807 mV | fast_hot | extracted core, schematic pass, divider and level shifters | met |
-| pm_fast_crossings | >= 45 deg | 47.89 to 91.8 deg | 46.4917 deg | fast_hot cload=1e-10 hirange=1 loadfrac=0 temp=-40 vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
-| pm_slow_crossings | >= 45 deg | 71.42 to 83.02 deg | 70.5524 deg | fast_hot cload=4.7e-09 hirange=0 loadfrac=1 temp=-40 vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
 | startup_wake_low_supply | <= 500 us | 223.1 us | 245.037 us | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
 | undershoot_low_low_supply | <= 75 mV | 56.33 mV | 70.3021 mV | fast_hot vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
+| vsg_step | <= 20 mV | 74.58 mV | 89.176 mV | fast_hot | extracted core, schematic pass, divider and level shifters | missed, pending |
+| pm_fast_midload | >= 45 deg | 48.26 to 79.37 deg | 46.2405 deg | fast_hot cload=1e-10 cload2=1e-09 cload3=4.7e-09 hirange=1 loadfrac=0.3 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow_midload | >= 45 deg | 77.48 to 82.4 deg | 75.9979 deg | slow_cold cload=1e-10 cload2=1e-09 cload3=4.7e-09 hirange=0 loadfrac=0.3 | extracted core, schematic pass, divider and level shifters | met |
+| pm_fast_handover | >= 45 deg | 50.02 to 91.97 deg | 45.1087 deg | slow_cold cload=1e-10 cload2=1e-09 cload3=4.7e-09 handover=2 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow_handover | >= 45 deg | 79.29 to 87.18 deg | 77.1513 deg | slow_cold cload=1e-10 cload2=1e-09 cload3=4.7e-09 handover=2 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_fast_product | >= 45 deg | 57.77 to 83.05 deg | 47.203 deg | slow_cold cload=1e-09 hirange=1 loadfrac=0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow_product | >= 45 deg | 79.48 to 81.33 deg | 77.022 deg | slow_cold cload=1e-09 hirange=1 loadfrac=1 | extracted core, schematic pass, divider and level shifters | met |
+| pm_fast_crossings | >= 45 deg | 47.89 to 91.8 deg | 46.4917 deg | fast_hot cload=1e-10 cload2=4.7e-09 hirange=1 loadfrac=0 temp=-40 vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
+| pm_slow_crossings | >= 45 deg | 71.34 to 83.02 deg | 70.5312 deg | fast_hot cload=1e-10 cload2=4.7e-09 hirange=0 loadfrac=1 temp=-40 vdd=2.0 | extracted core, schematic pass, divider and level shifters | met |
 
 The stability rows open the fast loop at the pass device's drain, which every
 fast path from VCORE back to the pass gate goes through, and the slow loop
-between VFBE and VFBD: 222 cases, both ranges and the hand-over states, at the
-three corners and at 2.0 and 3.3 V with -40 and 85 C. The tightest is state
-1/1/0 at slow_cold, 1 nF and no load, 45.1 deg; the low range's worst is 49.9
-deg (ss, 3.3 V, -40 C, 100 pF, no load). At ff, 3.3 V, -40 C, 100 pF and 30% of
-full load, a case that no row holds, a scratch run read 44.2 deg; it is on the
-pending list.
+between VFBE and VFBD: 222 cases in 114 runs, both ranges and the hand-over
+states, at the three corners and at 2.0 and 3.3 V with -40 and 85 C. A run of
+the project's own stability rows holds two or three load capacitors (cload,
+cload2, cload3 in the table's "where"), since none moves the operating point.
+The tightest case is state 1/1/0 at slow_cold, 1 nF and no load, 45.1 deg; the
+low range's worst is 49.9 deg (ss, 3.3 V, -40 C, 100 pF, no load). At ff,
+3.3 V, -40 C, 100 pF and 30% of full load, a case that no row holds, a scratch
+run read 44.2 deg; it is on the pending list.
 
-Bench times in that run (CPU seconds of each run; CI's 129 minutes of wall time
-are over the 30-minute aim, mostly the stability deck's 222 cases, each of
-which finds its operating point again for each AC analysis, and the range
-change at 1 MHz, 870 us of transient):
+Bench times in that run (wall seconds of each run, 8 runs side by side; CI's
+83 minutes are over the 30-minute aim). The stability deck solves each
+operating point once and starts its AC analyses from a .nodeset on every node
+of it (benches/warm_start.py). dc_accuracy (69 runs, 60 of them mismatch
+samples), the stability deck and the range change are the largest shares
+(doc/failures.rst, "CI over its time limit"):
 
 | bench | runs | longest run, s | all runs, s |
 |---|---|---|---|
-| dc_accuracy | 69 | 389 | 9226 |
-| flow | 1 | 189 | 189 |
-| iq | 3 | 179 | 353 |
-| line_transient | 6 | 348 | 1595 |
-| model | 3 | 3105 | 4432 |
-| psrr | 3 | 102 | 157 |
-| range_change | 6 | 2263 | 6063 |
-| ringing | 6 | 466 | 2277 |
-| scenario | 3 | 2119 | 6297 |
-| seq_bench | 1 | 372 | 372 |
-| stability | 222 | 504 | 22481 |
-| startup | 6 | 249 | 1141 |
-| undershoot_high | 3 | 439 | 642 |
-| undershoot_low | 6 | 168 | 553 |
-| windup | 6 | 299 | 1415 |
+| dc_accuracy | 69 | 369 | 8022 |
+| flow | 1 | 261 | 261 |
+| iq | 3 | 307 | 534 |
+| line_transient | 6 | 367 | 1666 |
+| model | 3 | 1331 | 2415 |
+| psrr | 3 | 161 | 262 |
+| range_change | 6 | 1210 | 4981 |
+| ringing | 6 | 608 | 3035 |
+| scenario | 3 | 599 | 1738 |
+| seq_bench | 1 | 486 | 486 |
+| stability | 114 | 648 | 7211 |
+| startup | 6 | 173 | 968 |
+| undershoot_high | 3 | 598 | 819 |
+| undershoot_low | 6 | 266 | 808 |
+| windup | 6 | 453 | 2072 |
 
 Each drawn block's own configuration holds it to one row on its extracted
 netlist, at the three corners (the same CI run: SIGNOFF PASS for all five):
@@ -323,7 +319,7 @@ only the sequencer's flops.
 | rtl/ | the range sequencer |
 | model/ | the real-number model and its typical parameters |
 | flow/ | the sequencer's flow configuration, constraints and timing script |
-| benches/ | ngspice decks, the supply harness, the operating-point options, the d_cosim wrapper and measure.py, which turns waveforms into figures |
+| benches/ | ngspice decks, the supply harness, the operating-point options, the d_cosim wrapper, measure.py, which turns waveforms into figures, and warm_start.py, which writes a later pass of a deck with a .nodeset on every node of an operating point the deck has solved |
 | benches/blocks/ | each block's own bench |
 | benches/model/ | the block decks and testbench of the model's bench |
 | signoff/ | the locked limits, the regulator's configuration, one configuration of kind analog for each drawn block, and the pending list |
