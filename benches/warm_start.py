@@ -8,15 +8,14 @@ few iterations. A deck that holds the line `.param warm=0` solves the point
 once, prints every node with `print all > FILE` and runs, through ngspice's
 `shell`,
 
-    python3 benches/warm_start.py OPFILE OUT PASS [DECK]
+    python3 benches/warm_start.py OPFILE OUT PASS
 
 which writes OUT: the deck with `.param warm=PASS` in place of `.param warm=0`
 and a .nodeset for every node. The deck then `source`s OUT, whose control
 section does what its pass number asks.
 
-Without DECK, the deck is the one *.sp file in the current folder that holds
-`.param warm=0` (signoff runs each deck in a folder of its own, under a name of
-its choosing). Exits non-zero, writing no OUT, when the deck or the operating
+The deck is the one *.sp file in the current folder that holds `.param warm=0`
+(signoff runs each deck in a folder of its own, under a name of its choosing). Exits non-zero, writing no OUT, when the deck or the operating
 point is missing or garbled; the deck's `source OUT` then fails, and so does
 its run.
 """
@@ -95,13 +94,13 @@ def pass_number(text):
 
 
 def main(argv):
-    if len(argv) not in (4, 5):
-        print("usage: warm_start.py OPFILE OUT PASS [DECK]", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: warm_start.py OPFILE OUT PASS", file=sys.stderr)
         return 2
     opfile, out = argv[1:3]
     try:
         number = pass_number(argv[3])
-        deck = argv[4] if len(argv) == 5 else find_deck()
+        deck = find_deck()
         with open(deck) as handle:
             text = later_pass(handle.read(), node_voltages(opfile), number)
     except OSError as error:

@@ -60,10 +60,6 @@ class WarmStart(unittest.TestCase):
         self.assertIn(".nodeset v(xdut.ni)=7.0312500000e-01", text)
         self.assertNotIn("#bi", text)
 
-    def test_named_deck(self):
-        folder = self.folder({"gdrv.sp": DECK, "run.sp": DECK, "op.txt": OP})
-        self.assertEqual(self.run_script(folder, "op.txt", "warm.sp", "1", "gdrv.sp").returncode, 0)
-
     def test_two_marked_decks_fail(self):
         folder = self.folder({"a.sp": DECK, "b.sp": DECK, "op.txt": OP})
         result = self.run_script(folder, "op.txt", "warm.sp", "1")
@@ -82,10 +78,6 @@ class WarmStart(unittest.TestCase):
         for number in ("0", "1.5", "x"):
             self.assertNotEqual(self.run_script(folder, "op.txt", "warm.sp", number).returncode, 0, number)
             self.assertFalse(os.path.exists(os.path.join(folder, "warm.sp")), number)
-
-    def test_missing_named_deck_fails(self):
-        folder = self.folder({"op.txt": OP})
-        self.assertNotEqual(self.run_script(folder, "op.txt", "warm.sp", "1", "gdrv.sp").returncode, 0)
 
 
 if __name__ == "__main__":
