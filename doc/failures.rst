@@ -738,9 +738,27 @@ scenario's 1060 us and the range change's 300 and 870 us in steps of at most
   K_BC: the operating points of a smaller deck converge to other digits within
   reltol) and were regenerated; the model's figures at typical are unchanged
   (undershoot 84.51 mV, agreement 7.837%).
-- The scenario and the range change take steps of up to 100 ns; the clock's
-  edges cut them shorter. Against 10 ns, the scenario's VCORE moved by at most
-  0.2 mV over its first 150 us at typical, and the run took a third of the time.
+- The scenario and the range change take steps of up to 100 ns; the
+  breakpoints and the sequencer's and the load's edges cut them shorter.
+  Against 10 ns, the scenario's VCORE moved by at most 0.2 mV over its first
+  150 us at typical, and the run took a third of the time.
+- In the low range with load the stability deck's first solve is the end of a
+  0.5 ms transient, from which the direct iteration still failed in each AC
+  analysis; a pass that solves it as DC by gmin stepping from those nodesets
+  first lets them converge directly.
+- dc_accuracy solves the high range at no load first and starts its three
+  loads from nodesets of that point: three cold solves a run in place of five.
+  At typical, with and without mismatch (samples 1 and 2 at 2.0 and 3.3 V),
+  the figures matched the one-pass deck's to the printed digit but for the
+  3 mA case's segment current, in the fifth digit. Starting the low range's load from
+  the low range's no-load point as well made the runs slower (gmin stepping
+  from those nodesets, and transients), and was not kept.
+
+With these the CI run of ac1486b took 83 minutes (exit 0), against 129. It is
+still over the 30-minute aim: dc_accuracy's 69 runs (60 mismatch samples, whose
+low range with load still falls back to a 1 ms transient in some samples), the
+stability deck's 114 and the range change's 6 take most of it (README, bench
+times).
 
 Tool faults met
 ---------------
