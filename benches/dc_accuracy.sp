@@ -30,7 +30,8 @@ xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 * transient. The first pass (warm=0) solves the high range at no load first,
 * prints every node, then the low range's two loads; a second pass of this
 * deck (benches/warm_start.py) holds a .nodeset on every node of that high-range
-* point, from which its three loads' points converge in a few Newton steps.
+* point, from which its loads' points start: in the runs checked at typical this
+* spared one to two of the five gmin-stepping or transient solves of a run.
 .param warm=0
 .csparam warm={warm}
 .control
