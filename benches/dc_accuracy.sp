@@ -31,7 +31,7 @@ xcl VCORE 0 cap_cmim w=816.5u l=816.5u
 * prints every node, then the low range's two loads; a second pass of this
 * deck (benches/warm_start.py) holds a .nodeset on every node of that high-range
 * point, from which its loads' points start: in the runs checked at typical this
-* spared one to two of the five gmin-stepping or transient solves of a run.
+* spared one of the five gmin-stepping or transient solves of a run.
 .param warm=0
 .csparam warm={warm}
 .control
